@@ -1,0 +1,10 @@
+* The next switched-current cell, as the load of iout: a copy of the core with its own output stage
+* and bias, clocked in antiphase (its phase 1 is our phase 2). Its output always goes to its dump.
+.subckt next_cell vdd vss in p1 p1n p1a p1b
+ibias 0 nbias 10u
+rbias nbias 0 20meg
+cbias nbias 0 100f
+xbias vdd vss nbias vbp vbpc vbnc vbpo vref_f vdd vdd s2i_bias
+xcore vdd vss in x vref_f vbp vbpc p1 p1n p1a p1b s2i_core
+xout vdd vss x y vdd vdd vbp vbpc vbnc vbpo p1n vss vss vdd s2i_out
+.ends

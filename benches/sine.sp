@@ -1,0 +1,59 @@
+s2i_sh sine: 25 uA at 585.9375 kHz on 50 uA, 128 held samples at 25 MHz, in reset
+.include ../ip/s2i_sh.spice
+.include cal_fixture.spice
+.include next_cell.spice
+.include clocks.spice
+
+* SUPPLIES
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 0.5
+rgnd vss 0 0.05
+vsupl vddl_s 0 {vdd}
+rsupl vddl_s vddl 0.5
+
+* CLOCKS; RESET HELD
+* The trim code does not change the harmonics, so the run stays at code 16 with the comparator off.
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+rrst rst_n 0 100
+
+* NORTON SOURCES AT THE PINS
+iin 0 nin sin(50u 25u 585.9375k)
+rin nin 0 20meg
+cin nin 0 100f
+vmin nin iin 0
+iref nref 0 50u
+rref nref 0 20meg
+cref nref 0 100f
+vmref iref nref 0
+ibias 0 nbias 10u
+rbias nbias 0 20meg
+cbias nbias 0 100f
+vmbias nbias ibias 0
+
+* DEVICE UNDER TEST
+xdut vdd vss iin iout iref ibias p1 p1a p1b p2 cal_en trim4 trim3 trim2 trim1 trim0 cmp s2i_sh
+xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fixture vsup={vdd}
+
+* LOAD: THE NEXT CELL
+vmout iout lin 0
+xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
+
+.tran 0.05n 5.2u
+.meas tran idd_ua avg par('-i(vsup)*1e6') from=80n to=5.2u
+
+* HELD SAMPLES
+* One sample a cycle, the mean of the last 4 ns of phase 2, written one per line for spectrum.py.
+.control
+shell rm -f samples.txt
+run
+let iheld = i(vmout)*1e9
+let n = 0
+while n < 128
+  let t0 = (n+2)*40e-9 + 35e-9
+  let t1 = t0 + 4e-9
+  meas tran held avg iheld from=$&t0 to=$&t1
+  echo "$&held" >> samples.txt
+  let n = n + 1
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+s2i_sh whole: reset, calibration, then held samples at 50, 25 and 75 uA
+.include ../ip/s2i_sh.spice
+.include cal_fixture.spice
+.include next_cell.spice
+.include clocks.spice
+
+* SUPPLIES
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 0.5
+rgnd vss 0 0.05
+vsupl vddl_s 0 {vdd}
+rsupl vddl_s vddl 0.5
+
+* CLOCKS AND RESET
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+vrst rst_s 0 pwl(0 0 162n 0 163n {vdd})
+rrst rst_s rst_n 100
+
+* NORTON SOURCES AT THE PINS
+* Input: 50 uA through reset and calibration, then 25 uA and 75 uA, each changed in phase 2.
+iin 0 nin pwl(0 50u 584n 50u 585n 25u 624n 25u 625n 75u)
+rin nin 0 20meg
+cin nin 0 100f
+vmin nin iin 0
+iref nref 0 50u
+rref nref 0 20meg
+cref nref 0 100f
+vmref iref nref 0
+ibias 0 nbias 10u
+rbias nbias 0 20meg
+cbias nbias 0 100f
+vmbias nbias ibias 0
+
+* DEVICE UNDER TEST
+xdut vdd vss iin iout iref ibias p1 p1a p1b p2 cal_en trim4 trim3 trim2 trim1 trim0 cmp s2i_sh
+xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fixture vsup={vdd}
+
+* LOAD: THE NEXT CELL
+vmout iout lin 0
+xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
+
+.tran 0.05n 660n
+
+* UNTRIMMED: CODE 16, CYCLE 3
+.meas tran iout_untrim avg i(vmout) from=155n to=159n
+.meas tran dc_err_untrimmed_na param='(iout_untrim-50u)*1e9'
+
+* CALIBRATION
+.meas tran t_done when v(cal_done)='vdd/2' rise=1
+.meas tran cal_cycles param='floor((t_done-162n)/40n+0.999)'
+
+* HELD SAMPLES AFTER TRIM
+.meas tran iout50 avg i(vmout) from=575n to=579n
+.meas tran iout25 avg i(vmout) from=615n to=619n
+.meas tran iout75 avg i(vmout) from=655n to=659n
+.meas tran dc_err_na param='abs(iout50-50u)*1e9'
+.meas tran track_err_na param='max(max(abs(iout25-75u),abs(iout50-50u)),abs(iout75-25u))*1e9'
+.meas tran err25_na param='(iout25-75u)*1e9'
+.meas tran err75_na param='(iout75-25u)*1e9'
+
+* PIN LEVELS (R4, R5)
+.meas tran v_iref_reset avg v(iref) from=100n to=159n
+.meas tran v_iin_reset avg v(iin) from=100n to=159n
+.meas tran v_iref_after avg v(iref) from=560n to=600n
+.end
