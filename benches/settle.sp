@@ -59,22 +59,26 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .tran 0.02n 360n
 
 * END OF PHASE AGAINST FINAL VALUE, BOTH DIRECTIONS
+* The end of the phase is when the next cell's fine switch would open, 38.9 ns into the cycle.
 .control
 run
-meas tran iend_up find i(vmout) at=159.4n
+meas tran iend_up find i(vmout) at=158.9n
 meas tran ifinal_up avg i(vmout) from=340n to=360n
 let err_up = abs(iend_up-ifinal_up)/50e-6*100
+set err_up = $&err_up
 alterparam ifirst=75u
 alterparam isecond=25u
 reset
 run
-meas tran iend_down find i(vmout) at=159.4n
+meas tran iend_down find i(vmout) at=158.9n
 meas tran ifinal_down avg i(vmout) from=340n to=360n
 let err_down = abs(iend_down-ifinal_down)/50e-6*100
-let error_pct = err_up
-if err_down > err_up
+let error_pct = $err_up
+if err_down > $err_up
   let error_pct = err_down
 end
-print err_up err_down error_pct
+echo "err_up_pct = $err_up"
+echo "err_down_pct = $&err_down"
+echo "error_pct = $&error_pct"
 .endc
 .end

@@ -42,14 +42,15 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran idd_ua avg par('-i(vsup)*1e6') from=80n to=5.2u
 
 * HELD SAMPLES
-* One sample a cycle, the mean of the last 4 ns of phase 2, written one per line for spectrum.py.
+* One sample a cycle, the mean over 34.5-38.5 ns of phase 2 (the next cell's fine switch opens at
+* 39 ns), written one per line for spectrum.py.
 .control
 shell rm -f samples.txt
 run
 let iheld = i(vmout)*1e9
 let n = 0
 while n < 128
-  let t0 = (n+2)*40e-9 + 35e-9
+  let t0 = (n+2)*40e-9 + 34.5e-9
   let t1 = t0 + 4e-9
   meas tran held avg iheld from=$&t0 to=$&t1
   echo "$&held" >> samples.txt

@@ -18,6 +18,8 @@ rrst rst_s rst_n 100
 
 * NORTON SOURCES AT THE PINS
 * Input: 50 uA through reset and calibration, then 25 uA and 75 uA, each changed in phase 2.
+* Cycle k holds its sample in phase 2, from 40k+20.5 ns to 40k+39.5 ns. Each reading is the mean
+* over 34.5-38.5 ns of the phase, before the next cell's fine switch opens at 39 ns.
 iin 0 nin pwl(0 50u 584n 50u 585n 25u 624n 25u 625n 75u)
 rin nin 0 20meg
 cin nin 0 100f
@@ -39,10 +41,10 @@ xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fix
 vmout iout lin 0
 xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 
-.tran 0.05n 660n
+.tran 0.05n 680n
 
 * UNTRIMMED: CODE 16, CYCLE 3
-.meas tran iout_untrim avg i(vmout) from=155n to=159n
+.meas tran iout_untrim avg i(vmout) from=154.5n to=158.5n
 .meas tran dc_err_untrimmed_na param='(iout_untrim-50u)*1e9'
 
 * CALIBRATION
@@ -50,9 +52,9 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran cal_cycles param='floor((t_done-162n)/40n+0.999)'
 
 * HELD SAMPLES AFTER TRIM
-.meas tran iout50 avg i(vmout) from=575n to=579n
-.meas tran iout25 avg i(vmout) from=615n to=619n
-.meas tran iout75 avg i(vmout) from=655n to=659n
+.meas tran iout50 avg i(vmout) from=594.5n to=598.5n
+.meas tran iout25 avg i(vmout) from=634.5n to=638.5n
+.meas tran iout75 avg i(vmout) from=674.5n to=678.5n
 .meas tran dc_err_na param='abs(iout50-50u)*1e9'
 .meas tran track_err_na param='max(max(abs(iout25-75u),abs(iout50-50u)),abs(iout75-25u))*1e9'
 .meas tran err25_na param='(iout25-75u)*1e9'

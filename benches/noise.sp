@@ -1,0 +1,94 @@
+s2i_sh noise: held output noise, an estimate from .noise
+.include ../ip/s2i_sh.spice
+.include next_cell.spice
+
+* ngspice has no periodic noise analysis, so the held noise is estimated in two static phases.
+* Phase 1b (p1, p1b high): the noise that Mf's gate freezes when Sf opens, integrated over the
+* whole band from 1 kHz and referred to current by the fine loop's low-frequency transimpedance.
+* Phase 2 (p2 high): the output current noise into the next cell, integrated up to the noise
+* bandwidth of its fine sample, taken as pi/2 times the -3 dB frequency of this cell's own fine
+* loop. The two add as powers. Below 1 kHz the off switches' leakage makes the gates follow x,
+* which no clocked cell does, so the band starts there.
+
+.param p1lvl={vdd} p1blvl={vdd} p2lvl=0
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vsupl vddl 0 {vdd}
+
+* STATIC PHASES
+vp1 p1 0 {p1lvl}
+vp1a p1a 0 0
+vp1b p1b 0 {p1blvl}
+vp2 p2 0 {p2lvl}
+vcal cal_en 0 0
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vlp1 lp1 0 {vdd}
+vlp1n lp1n 0 0
+vlp1a lp1a 0 0
+vlp1b lp1b 0 {vdd}
+
+* NORTON SOURCES AT THE PINS
+iin 0 nin dc 50u ac 1
+rin nin 0 20meg
+cin nin 0 100f
+vmin nin iin 0
+iref nref 0 50u
+rref nref 0 20meg
+cref nref 0 100f
+vmref iref nref 0
+ibias 0 nbias 10u
+rbias nbias 0 20meg
+cbias nbias 0 100f
+vmbias nbias ibias 0
+
+* DEVICE UNDER TEST
+xdut vdd 0 iin iout iref ibias p1 p1a p1b p2 cal_en trim4 trim3 trim2 trim1 trim0 cmp s2i_sh
+xcmpload cmp 0 0 vdd vdd cmp_l sky130_fd_sc_hd__inv_1
+
+* LOAD: THE NEXT CELL, IN ITS PHASE 1B
+vmout iout lin 0
+xload vddl 0 lin lp1 lp1n lp1a lp1b next_cell
+* Output current read as a voltage, 1 V per A
+hprobe probe 0 vmout 1
+rprobe probe 0 1meg
+
+.control
+* FINE SAMPLE, PHASE 1B
+op
+let supply = v(vdd)
+set supply = $&supply
+ac dec 20 1k 100G
+meas ac zlow find vm(xdut.xcore.gf) at=1k
+let zcut = zlow/sqrt(2)
+meas ac fcut when vm(xdut.xcore.gf)=$&zcut fall=1
+let fnbw = fcut*pi/2
+set zlow = $&zlow
+set fnbw = $&fnbw
+noise v(xdut.xcore.gf) iin dec 20 1k 100G
+let ifrozen = onoise_total/$zlow
+set ifrozen = $&ifrozen
+
+* HOLD, PHASE 2
+alterparam p1lvl=0
+alterparam p1blvl=0
+alterparam p2lvl=$supply
+reset
+op
+noise v(probe) iin dec 20 1k $fnbw
+let ihold = onoise_total
+
+let frozen_na = $ifrozen*1e9
+let hold_na = ihold*1e9
+let fnbw_mhz = $fnbw/1e6
+let out_rms_na = sqrt($ifrozen^2+ihold^2)*1e9
+echo "frozen_na = $&frozen_na"
+echo "hold_na = $&hold_na"
+echo "fnbw_mhz = $&fnbw_mhz"
+echo "out_rms_na = $&out_rms_na"
+.endc
+.end
