@@ -90,5 +90,6 @@ echo "frozen_na = $&frozen_na"
 echo "hold_na = $&hold_na"
 echo "fnbw_mhz = $&fnbw_mhz"
 echo "out_rms_na = $&out_rms_na"
+quit
 .endc
 .end

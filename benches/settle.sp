@@ -80,5 +80,6 @@ end
 echo "err_up_pct = $err_up"
 echo "err_down_pct = $&err_down"
 echo "error_pct = $&error_pct"
+quit
 .endc
 .end

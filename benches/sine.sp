@@ -56,5 +56,6 @@ while n < 128
   echo "$&held" >> samples.txt
   let n = n + 1
 end
+quit
 .endc
 .end

@@ -61,7 +61,29 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran err75_na param='(iout75-25u)*1e9'
 
 * PIN LEVELS (R4, R5)
-.meas tran v_iref_reset avg v(iref) from=100n to=159n
+* iin and iref in reset, in each phase of a calibration cycle (cycle 8), and after calibration
 .meas tran v_iin_reset avg v(iin) from=100n to=159n
+.meas tran v_iref_reset avg v(iref) from=100n to=159n
+.meas tran v_iref_cal_p1 avg v(iref) from=321n to=339n
+.meas tran v_iref_cal_p2 avg v(iref) from=341n to=359n
 .meas tran v_iref_after avg v(iref) from=560n to=600n
+.meas tran v_iref_min min v(iref) from=5n to=680n
+
+* NODE RANGES THROUGH THE GAPS (R3)
+.meas tran v_x_min min v(xdut.x) from=5n to=680n
+.meas tran v_x_max max v(xdut.x) from=5n to=680n
+.meas tran v_y_min min v(xdut.y) from=5n to=680n
+.meas tran v_y_max max v(xdut.y) from=5n to=680n
+.meas tran v_c_cal_end avg v(xdut.c) from=357n to=359n
+
+* X IN PHASE 2 AGAINST PHASE 1B (R6)
+.meas tran x50_p1b find v(xdut.x) at=578.8n
+.meas tran x50_p2 avg v(xdut.x) from=594.5n to=598.5n
+.meas tran x25_p1b find v(xdut.x) at=618.8n
+.meas tran x25_p2 avg v(xdut.x) from=634.5n to=638.5n
+.meas tran x75_p1b find v(xdut.x) at=658.8n
+.meas tran x75_p2 avg v(xdut.x) from=674.5n to=678.5n
+.meas tran dx50_mv param='(x50_p2-x50_p1b)*1e3'
+.meas tran dx25_mv param='(x25_p2-x25_p1b)*1e3'
+.meas tran dx75_mv param='(x75_p2-x75_p1b)*1e3'
 .end

@@ -3,3 +3,67 @@
 Each failure met on the way, with its cause and fix and the run that showed it. Runs named
 `signoff sim ... --corner tt` are one bench at one corner; scratch runs name their deck.
 
+## Trim search and fixture
+
+- **No reset state at the start.** trim read 0 at the operating point and for the first 10 ns of
+  a scratch fixture run. A reset held from time zero gives the Verilated model no edge, and d_cosim
+  starts its outputs at 0. The cosim wrapper now forces the reset state while rst_n is low, and
+  trim4 leaves the wrapper inverted (inverted back at the fixture's d_cosim port), so the reset state
+  is all zeros and the operating point has code 16. The RTL also reloads 16 before the first trial.
+- **Lint error from a comment.** Verilator reported BADVLTPRAGMA because a `//` comment began with
+  the tool's name. The comment was reworded.
+
+## Phase drivers
+
+- **Near-gap between Sin and Sdmp.** With feedback taken straight from the lines, the higher gate
+  of the pair fell to 1.34-1.50 V at tt with only 7-28 ps of overlap at 1.3 V (scratch driver
+  bench). The feedback had no delay beyond one gate threshold. Feedback now goes through clkbuf_1
+  (input pair) and or2 (output pair): at least 1.67 V at tt and about 100 ps of overlap.
+
+## THD reader
+
+- **FFT-only THD misread a rounded tone.** With the tone at 585.9 kHz instead of 585.9375 kHz the
+  THD read 0.23 dB low at -50 dBc, because leakage adds in phase to the harmonic bins. The reader
+  fits DC, tone and harmonics at the tone's own frequency (tests/test_spectrum.py).
+
+## Comparator and DAC (block benches at tt)
+
+- **MOS feedback resistor.** An L=10 NMOS+PMOS feedback left o-c at +-5 mV after auto-zero, so
+  -20 nA read as 1: the channel's own RC was about 20 ns. Replaced by a 250 kOhm res_high_po with
+  an 8 fF lead capacitor.
+- **Weak iref dump.** At W=1.6 the dump sat at 0.69 V, the iref common-gate went into triode in
+  phase 1 and the iref pin moved 52 mV between phases (R4). Widened to W=3.6 (0.87 V at tt); still
+  short at slow_cold (see signoff/pending).
+- **Heavy first coupling capacitor.** 100 fF on the TIA output left a slow undershoot (0.5 mV per
+  0.26 fC after 20 ns). Now 32 fF, with twice the TIA current.
+- **Half LSB from four stacked units.** It came out 3 % low from body effect. Now one unit into a
+  2:1 NMOS mirror.
+- **Kick at the start of phase 2.** It saturated 5 uA gain stages, whose slow recovery left -18 nA
+  of offset. Stages at 10 uA and a 12 fF second coupling capacitor gave -8 nA; a trimmed dummy
+  length gave -1 nA at tt.
+
+## Core, output stage and bias (scratch benches at tt and slow_cold)
+
+- **vbp branch left open.** Supply current was 4.7 uA: the sink drains and the cascode replica's
+  drain were on different nodes. One node name fixed it.
+- **Mirrors ratioed by width.** At ss, W=2.5 and W=1 sinks from a W=4 diode gave 5.76 and 1.86 uA
+  instead of 6.25 and 2.5 uA: the models' corner threshold shift depends on width. Every mirror, J,
+  Io and the replicas now use repeated identical units.
+- **vref_f from the vbnc stack.** vref_f jumped by up to 100 mV in phase 2, X(phase 1b) moved
+  35 mV with the input and tracking was -1.2/+0.9 uA: the cascode gates kick vbnc. vref_f now has
+  its own decoupled branch, and vbnc 2 pF.
+- **Minimum-width Sr and Sf.** Mf's gate did not reach vref_f within phase 1a and the fine loop
+  rang in phase 1b: switch resistance and Mf's gate capacitance made a second pole. Sr is 1 um and
+  Sf 1.5 um wide.
+- **Headroom at slow_cold.** The error was -37 uA at 25 uA with Y at 1.5 V: 2 um input switches
+  and 4 um steering switches dropped 0.17 V at the load pin and pushed the PMOS cascode into triode.
+  Sin and Sdmp are 8 um, the steering switches and So 16 um, the PMOS cascode 80 um.
+- **A false improvement.** A 200 um NMOS cascode brought tracking to -0.15/+0.07 uA at tt, but
+  only because phase 1b no longer settled and vbnc drifted with the input. Rejected.
+
+## Whole circuit
+
+- **Readings taken in the wrong phase.** The first whole run at tt read 28 nA after calibration:
+  the windows were placed 20 ns early, in phase 1, when the output is at its dump. Cycle k holds its
+  sample from 40k+20.5 to 40k+39.5 ns; the windows now end at 38.5 ns into the cycle, before the
+  next cell's fine switch opens at 39 ns and kicks the pin.

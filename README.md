@@ -1,0 +1,79 @@
+# s2i_sh: self-calibrating S2I switched-current sample-and-hold (SKY130)
+
+s2i_sh is the current memory at the front of switched-current converters and filters on digital
+chips. It samples a 25-75 uA input current at 25 MHz and delivers the held sample, inverted about
+the 50 uA midscale, to a copy of the next switched-current cell. The memory is a two-step
+coarse/fine (S2I) cell of nfet_01v8_lvt devices with plain NMOS switches: the coarse memory takes
+the signal, the fine memory takes the coarse memory's error at a nearly constant current, so the
+signal-dependent part of the switch charge is squeezed and what is left is almost all DC. A
+power-up successive-approximation search then sets a 5-bit trim current (250 nA LSB) so that the
+held output at midscale equals the reference current.
+
+Every block is transistors on SKY130 (1.8 V devices, the kit under $PDK_ROOT): hand-written SPICE
+subcircuits under ip/, the DAC typed out by ip/gen_dac.py. The search is synthesisable
+SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verilator.
+
+## Block diagram
+
+```
+                 vdd                                   vdd            vdd
+                  | J = 50 uA, cascoded PMOS            | Io 94.5 uA    | trim DAC 0-7.75 uA
+                  v                                     v               v
+ iin --[Sin p1]--> X --[NMOS cascode, So on /p1]------> Y <-------------+
+  \--[Sdmp /p1]--> in-dump                              |
+          +-----------+-----------+                     +-- PMOS cascode --+--[p2 & !cal]--> iout --> next cell
+       [Sc p1a]   Mc coarse   Mf fine   [Sf p1b]                           +--[p2 & cal]---> C --> TIA comparator --> cmp
+          gc -- gate of Mc    gate of Mf -- gf --[Sr p1a]-- vref_f          +--[/p2]--------> out-dump
+                                                   C <--[p2 & cal]-- common-gate NMOS <-- iref pin (50 uA drawn by the user)
+```
+
+| block | file | what it holds |
+|---|---|---|
+| s2i_sh | ip/s2i_sh.spice | top level, instances only |
+| s2i_core | ip/s2i_core.spice | J, Mc, Mf, Sc, Sf, Sr, Sin, Sdmp, in-dump |
+| s2i_out | ip/s2i_out.spice | Io, NMOS and PMOS cascodes, So, output steering, out-dump |
+| s2i_dac | ip/s2i_dac.spice | 5-bit binary-weighted PMOS trim DAC, 31 repeated units (typed out by ip/gen_dac.py) |
+| s2i_cmp | ip/s2i_cmp.spice | transimpedance inverter comparator, auto-zeroed gain chain, latch, iref common-gate and dump, half LSB |
+| s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias |
+| s2i_drv | ip/s2i_drv.spice | phase drivers and gating, sky130_fd_sc_hd cells |
+| s2i_cal | rtl/s2i_cal.sv | trim search, clocked by p1b's rising edge |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V |
+| iin | current in | 25-75 uA into the pin |
+| iout | current out | 100 uA - iin, out of the pin into the next cell, in phase 2 |
+| iref | current | 50 uA drawn out of the pin by the user, all the time |
+| ibias | current in | 10 uA into the pin |
+| p1, p1a, p1b, p2 | clock in | phases, 40 ns period (timing below) |
+| cal_en | in | high during calibration (from s2i_cal) |
+| trim4..trim0 | in | trim code (from s2i_cal) |
+| cmp | out | 1: output above the reference (to s2i_cal) |
+
+| phase | high from (ns) | to (ns) | switches |
+|---|---|---|---|
+| p1 | 0.5 | 19.5 | Sin; Sdmp and So on its complement |
+| p1a | 1.0 | 9.5 | Sc, Sr |
+| p1b | 10.0 | 19.0 | Sf |
+| p2 | 20.5 | 39.5 | output to iout, or to C during calibration; out-dump on its complement |
+
+RESULTS_TABLE
+
+## Commands
+
+```
+make sim     # the whole bench at the typical corner, printing its figures
+make test    # venv, d_cosim build, lint, pytest, then signoff run of the whole configuration
+```
+
+`make test` is what CI runs (.ci/run). It needs `signoff`, the project's sign-off tool, which runs
+every bench at the corners and holds each figure to the specification's locked limits
+(signoff/s2i_sh.limits.toml, an exact copy of the lock). Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending, which CI prints.
+It also needs ngspice 45, Verilator, Yosys, Icarus Verilog and the SKY130 kit, which are on the
+build machine; .ci/run checks for each and installs make and patch if missing. The Python
+packages (numpy, scipy, pytest) are installed into .venv by `make venv`.
+
+TIMES
