@@ -86,4 +86,46 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran dx50_mv param='(x50_p2-x50_p1b)*1e3'
 .meas tran dx25_mv param='(x25_p2-x25_p1b)*1e3'
 .meas tran dx75_mv param='(x75_p2-x75_p1b)*1e3'
+* SATURATION MARGINS (R1)
+* Vds - Vdsat of the sources, cascodes and memories while the 25 and 75 uA samples are held;
+* ngspice gives both as magnitudes for either type. The list goes to the log; the figure is the least.
+.control
+set pdevs = ( xcore.xj0 xcore.xjc0 xout.xio0 xout.xioc0 xout.xpc )
+set ndevs = ( xcore.xmc0 xcore.xmf0 xout.xnc0 )
+save all
+foreach dev $pdevs
+  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+foreach dev $ndevs
+  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+end
+run
+set least = 1e6
+foreach dev $pdevs
+  let margin = (@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+  meas tran margin25 min margin from=634.5n to=638.5n
+  meas tran margin75 min margin from=674.5n to=678.5n
+  echo "saturation margin of $dev: $&margin25 mV at 25 uA, $&margin75 mV at 75 uA"
+  if margin25 < $least
+    set least = $&margin25
+  end
+  if margin75 < $least
+    set least = $&margin75
+  end
+end
+foreach dev $ndevs
+  let margin = (@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+  meas tran margin25 min margin from=634.5n to=638.5n
+  meas tran margin75 min margin from=674.5n to=678.5n
+  echo "saturation margin of $dev: $&margin25 mV at 25 uA, $&margin75 mV at 75 uA"
+  if margin25 < $least
+    set least = $&margin25
+  end
+  if margin75 < $least
+    set least = $&margin75
+  end
+end
+echo "sat_margin_min_mv = $least"
+quit
+.endc
 .end

@@ -67,3 +67,22 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   the windows were placed 20 ns early, in phase 1, when the output is at its dump. Cycle k holds its
   sample from 40k+20.5 to 40k+39.5 ns; the windows now end at 38.5 ns into the cycle, before the
   next cell's fine switch opens at 39 ns and kicks the pin.
+- **Settling 1.9 % at tt, the same with no step** (settle at tt). The bias nodes were still
+  recovering from the power-up kick when the bench read them: as x falls in the first phase the J
+  cascodes leave triode and pull vbpc down 93 mV and vbp 10 mV, and the nodes (vbpc a 2.5 uA diode
+  with about 1.5 pF, vbp a 5 uA replica with about 4 pF) took over 100 ns to recover. Io is not
+  sampled, so 1 mV on vbp moves iout by about 1.5 uA. The vbp replica now runs at 20 uA and the vbpc
+  diode at 10 uA; settle reads 0.041 % at tt.
+- **-31 nA left after that.** vbnc was kicked +5 mV each time So closes, with 17 ns of recovery on a
+  2 pF decap sized at the worst value (C about t.gm). The vbnc replica now runs at 40 uA with 0.5 pF.
+- **-19 nA then.** vbpo was kicked -10 mV at each phase-2 start through the PMOS cascode's 230 fF
+  Cgs as y drops, and its strong-inversion diode took about 10 ns to recover. vbpo is now driven by
+  an NMOS source follower with a replica level shift.
+- **vbpo 0.14 V at slow_cold, its sink in triode.** A strongly overdriven 0.42/5 diode made vbpo fall
+  0.22 V from tt to slow_cold. Now 0.62/3 at 5 uA with W=2 sinks: 0.23 V at slow_cold.
+- **Settling 27.6 % at slow_cold for a step to 75 uA.** In the next cell the coarse loop recharged
+  Mc's 0.41 pF gate through a 0.42 um Sc (about 7 kOhm at slow_cold), underdamped; its input rose to
+  0.83 V, Sout lost overdrive, and o and y discharged into iout late. Sc is 1 um wide.
+- **R1 margin listing failed at slow_cold.** A control-language loop put the model name into the
+  device path through a variable that ngspice did not expand there; the pfet and nfet lists now
+  have a loop each, with `{$dev}` in the path.
