@@ -42,6 +42,15 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   of offset. Stages at 10 uA and a 12 fF second coupling capacitor gave -8 nA; a trimmed dummy
   length gave -1 nA at tt.
 
+- **Trimmed error +214 nA at tt** (whole at tt, before the change). The trim landed one code high:
+  when phase 2 began, the output stage's drain joined c at a level away from the TIA's trip point,
+  and the 250 kOhm feedback took longer than phase 2 to bring c back, so the latch at p2's fall read
+  the tail of that kick. A 2 kOhm switch (rs) now shorts the TIA from p2's fall + 3.4 ns to p2's
+  rise + 3.4 ns (a twelve-cell dlygate chain), so c waits at the trip point; the half LSB stays on
+  in power-down (into the iref dump) so no node floats; the ibcmp sink stays on in power-down
+  into a twin bias diode. The TIA is twice as wide. Whole at tt now reads +40 nA trimmed, 8 cycles
+  (`signoff sim signoff/s2i_sh.toml whole --corner tt`, run w1); cmp_stab 87.6 deg at tt.
+
 ## Core, output stage and bias (scratch benches at tt and slow_cold)
 
 - **vbp branch left open.** Supply current was 4.7 uA: the sink drains and the cascode replica's
