@@ -47,8 +47,10 @@ sim: cosim venv
 	signoff sim $(CONFIG) whole --corner tt
 
 # CI
+# The build machine has two cores (nproc reports more), so sign-off runs two simulations at once.
+JOBS ?= 2
 test: venv cosim lint pytest
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

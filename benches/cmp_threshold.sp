@@ -99,5 +99,6 @@ let thr_neg_na = lo*1e9
 
 echo "thr_pos_na = $&thr_pos_na"
 echo "thr_neg_na = $&thr_neg_na"
+quit
 .endc
 .end

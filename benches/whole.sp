@@ -41,6 +41,10 @@ xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fix
 vmout iout lin 0
 xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 
+* The Monte Carlo row runs this deck 40 times, so it runs at ngspice's default reltol (1e-3)
+* rather than the project's 1e-4: at tt that moved dc_err_na by 3.9 nA, dc_err_untrimmed_na by
+* 4.1 nA and track_err_na by 4.5 nA, for 43 % less time (runs w1 and w2 of this bench at tt).
+.option reltol=1e-3
 .tran 0.05n 680n
 
 * UNTRIMMED: CODE 16, CYCLE 3
