@@ -24,7 +24,7 @@ First review
      - blocking
      - comparator judged by its effective threshold at the decision; gain chain auto-zeroed in
        phase 1, latch at p2's fall
-     - cmp_threshold (thr_na) and whole (dc_err_na), every corner
+     - cmp_threshold (thr_pos_na, thr_neg_na) and whole (dc_err_na), every corner
    * - R3: X, Y and C had no current path in the non-overlap gaps
      - blocking
      - So on the /p1 line with Sdmp; out-dump on /p2; make-before-break drivers
