@@ -38,6 +38,11 @@ xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fix
 vmout iout lin 0
 xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 
+* 5.2 us of transient ran past 40 minutes at tt with two runs sharing the machine at the
+* project's reltol of 1e-4 (CI run of commit b3c498a), so this deck, like whole, runs at ngspice's
+* default reltol (1e-3). For whole that moved the figures by under 5 nA at tt; for this deck the
+* two settings were not compared.
+.option reltol=1e-3
 .tran 0.05n 5.2u
 .meas tran idd_ua avg par('-i(vsup)*1e6') from=80n to=5.2u
 

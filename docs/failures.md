@@ -95,3 +95,9 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
 - **R1 margin listing failed at slow_cold.** A control-language loop put the model name into the
   device path through a variable that ngspice did not expand there; the pfet and nfet lists now
   have a loop each, with `{$dev}` in the path.
+
+## Bench time
+
+- **Sine past its 40 minutes.** In the first CI run (commit b3c498a, two runs at once) the sine
+  deck at tt was stopped at its 40-minute limit: 5.2 us of transient at reltol 1e-4. The deck now
+  runs at ngspice's default reltol, as whole does, and may take 60 minutes.
