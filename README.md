@@ -59,7 +59,36 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | p1b | 10.0 | 19.0 | Sf |
 | p2 | 20.5 | 39.5 | output to iout, or to C during calibration; out-dump on its complement |
 
-RESULTS_TABLE
+## Results
+
+All figures are on the schematic: no block is drawn or extracted yet. Each comes from the CI run
+of commit 4630800 (`make test`, which ends in `signoff run signoff/s2i_sh.toml`; its report is
+build/signoff/s2i_sh/report.json), unless the row names another run. Corners: tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C).
+
+| row | limit | tt | slow_cold | fast_hot | state |
+|---|---|---|---|---|---|
+| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 296 nA | | | met |
+| function | at most 1000 nA | 296 nA | 456 nA | 141 nA | met |
+| dc_error_trimmed | at most 200 nA | 36.5 nA | 148 nA | 43.1 nA | met |
+| dc_error_untrimmed (stretch) | none | -65 nA | -2854 nA | +2365 nA | printed |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 2402 nA; 15 of 40 within | | missed, pending |
+| calibration_cycles | at most 40 | 8 | 8 | 8 | met |
+| thd | at most -46 dBc | SINE_TT | SINE_SC | SINE_FH | SINE_STATE |
+| supply_current | at most 500 uA, tt | IDD_TT | | | IDD_STATE |
+| settling | at most 0.1 % | SET_TT | SET_SC | SET_FH | SET_STATE |
+| held_noise (stretch) | at most 60 nA rms | NOI_TT | NOI_SC | NOI_FH | missed, printed |
+| comparator_stability | at least 45 deg | CS_TT | CS_SC | CS_FH | CS_STATE |
+| model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
+| logic_bench, logic_reset | 0 | | | | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
+
+The comparator's decision threshold (no row of its own; design review R2) is CT_TT at tt.
+The mismatch row misses for two reasons seen in the same run: the untrimmed error moves from -65 nA
+at tt to -2854 nA at slow_cold, and mismatch spreads it by about 1.6 uA more, so samples below
+about -4 uA fall outside the 5-bit window and the search ends at its end code (worst -6056 nA
+untrimmed); and at 85 C the trimmed error sits 230-700 nA high even inside the window.
+signoff/pending holds every open item; CI prints it.
 
 ## Commands
 
@@ -76,4 +105,10 @@ It also needs ngspice 45, Verilator, Yosys, Icarus Verilog and the SKY130 kit, w
 build machine; .ci/run checks for each and installs make and patch if missing. The Python
 packages (numpy, scipy, pytest) are installed into .venv by `make venv`.
 
-TIMES
+## Run times
+
+- One whole run at tt on one thread: 3 min 46 s (`signoff sim signoff/s2i_sh.toml whole --corner tt
+  --samples 0 -j 1`, run w2 of docs/review.md, commit cb49bfe).
+- CI wall time, `.ci/run` on a clean clone with an empty HOME, two simulations at once on the
+  build machine's two cores: CI_WALL (commit 4630800). Most of it is the 43 whole runs of the
+  function and Monte Carlo rows, then three sine runs of 5.2 us each.

@@ -101,3 +101,14 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
 - **Sine past its 40 minutes.** In the first CI run (commit b3c498a, two runs at once) the sine
   deck at tt was stopped at its 40-minute limit: 5.2 us of transient at reltol 1e-4. The deck now
   runs at ngspice's default reltol, as whole does, and may take 60 minutes.
+
+## Monte Carlo at slow_cold
+
+- **Trim window too narrow for corner and mismatch together** (dc_error_mismatch, CI runs of
+  commits b3c498a and 4630800, the same figures). The untrimmed error is -65 nA at tt but -2854 nA at
+  slow_cold and +2365 nA at fast_hot; mismatch adds a spread of about 1.6 uA, and nine of the
+  twenty samples at -40 C start below the window's -4 uA end. The search then stops at its end code
+  and leaves up to 2402 nA. At 85 C the samples inside the window still trim to 230-700 nA, so the
+  calibration path (output into C, comparator) and the held path to iout part by about 400 nA when
+  hot at 1.62 V. Not fixed yet: the corner part of the untrimmed error and the hot offset between
+  the two paths are the next work; the row stays on signoff/pending.
