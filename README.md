@@ -72,18 +72,24 @@ slow_cold (ss, 1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C).
 | function | at most 1000 nA | 296 nA | 456 nA | 141 nA | met |
 | dc_error_trimmed | at most 200 nA | 36.5 nA | 148 nA | 43.1 nA | met |
 | dc_error_untrimmed (stretch) | none | -65 nA | -2854 nA | +2365 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 2402 nA; 15 of 40 within | | missed, pending |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 2402 nA; 25 of 40 above 300 nA | | missed, pending |
 | calibration_cycles | at most 40 | 8 | 8 | 8 | met |
-| thd | at most -46 dBc | SINE_TT | SINE_SC | SINE_FH | SINE_STATE |
-| supply_current | at most 500 uA, tt | IDD_TT | | | IDD_STATE |
-| settling | at most 0.1 % | SET_TT | SET_SC | SET_FH | SET_STATE |
-| held_noise (stretch) | at most 60 nA rms | NOI_TT | NOI_SC | NOI_FH | missed, printed |
-| comparator_stability | at least 45 deg | CS_TT | CS_SC | CS_FH | CS_STATE |
+| thd | at most -46 dBc | -68.2 dBc | -58.0 dBc | -72.4 dBc | met |
+| supply_current | at most 500 uA, tt | 343 uA | | | met |
+| settling | at most 0.1 % | 0.041 % | 0.027 % | 0.052 % | met |
+| held_noise (stretch) | at most 60 nA rms | 125 nA | 107 nA | 123 nA | missed, printed |
+| comparator_stability | at least 45 deg | 87.6 deg | 86.4 deg | 88.5 deg | met |
 | model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
 
-The comparator's decision threshold (no row of its own; design review R2) is CT_TT at tt.
+The sine test's SNDR is 62.9, 55.9 and 65.1 dB at tt, slow_cold and fast_hot. The sine and whole
+decks run at ngspice's default reltol (1e-3; see their comments); for sine the figures were not
+compared against the project's 1e-4 on this circuit.
+
+The comparator's decision threshold (no row of its own; design review R2) is +26 nA after a 0 and
++25 nA after a 1 at tt (`signoff sim signoff/s2i_sh.toml cmp_threshold --corner tt`, run ct1 of
+docs/review.md); `signoff run` does not run that bench, as no row uses it.
 The mismatch row misses for two reasons seen in the same run: the untrimmed error moves from -65 nA
 at tt to -2854 nA at slow_cold, and mismatch spreads it by about 1.6 uA more, so samples below
 about -4 uA fall outside the 5-bit window and the search ends at its end code (worst -6056 nA
