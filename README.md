@@ -116,5 +116,6 @@ packages (numpy, scipy, pytest) are installed into .venv by `make venv`.
 - One whole run at tt on one thread: 3 min 46 s (`signoff sim signoff/s2i_sh.toml whole --corner tt
   --samples 0 -j 1`, run w2 of docs/review.md, commit cb49bfe).
 - CI wall time, `.ci/run` on a clean clone with an empty HOME, two simulations at once on the
-  build machine's two cores: CI_WALL (commit 4630800). Most of it is the 43 whole runs of the
+  build machine's two cores: 2 h 4 min (124 min 18 s; commit 4630800). That run ended SIGNOFF FAIL
+  on one item only: the pending row for thd, which met at every corner, so the row is removed. Most of it is the 43 whole runs of the
   function and Monte Carlo rows, then three sine runs of 5.2 us each.
