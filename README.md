@@ -79,7 +79,7 @@ slow_cold (ss, 1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C).
 | settling | at most 0.1 % | 0.041 % | 0.027 % | 0.052 % | met |
 | held_noise (stretch) | at most 60 nA rms | 125 nA | 107 nA | 123 nA | missed, printed |
 | comparator_stability | at least 45 deg | 87.6 deg | 86.4 deg | 88.5 deg | met |
-| model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
+| model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending (model_sndr as a project row) |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
 
@@ -117,5 +117,7 @@ packages (numpy, scipy, pytest) are installed into .venv by `make venv`.
   --samples 0 -j 1`, run w2 of docs/review.md, commit cb49bfe).
 - CI wall time, `.ci/run` on a clean clone with an empty HOME, two simulations at once on the
   build machine's two cores: 2 h 4 min (124 min 18 s; commit 4630800). That run ended SIGNOFF FAIL
-  on one item only: the pending row for thd, which met at every corner, so the row is removed. Most of it is the 43 whole runs of the
-  function and Monte Carlo rows, then three sine runs of 5.2 us each.
+  on one item only: the pending row for thd, which met at every corner, so the row is removed.
+  Most of the time is the 43 whole runs of the function and Monte Carlo rows, then three sine
+  runs of 5.2 us each. This misses the specification's 30-minute aim for CI; signoff/pending lists it
+  (ci_time).

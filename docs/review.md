@@ -21,4 +21,4 @@ Runs named here, all on the schematic (no block is drawn yet), at commit cb49bfe
 | R5 | iref pin unfed in reset and after calibration | iref dump, a PMOS from vdd, on whenever iref is not at C | whole: iref pin 0.5991 V in reset, 0.5980 V after calibration, never below 0.5757 V (w2) | shown at tt |
 | R6 | X in phase 2 moves from its phase-1b level | So on the cascode's drain side; cascode gate from a replica | whole: X moves -4.2 mV at 50 uA, +28.1 mV at 25 uA and -23.1 mV at 75 uA from phase 1b to phase 2 (w2); tracking error 296 nA at tt, within the 1000 nA function row | shown at tt; the 28 mV is the largest share of the tracking error |
 | R7 | held noise above the stretch row | estimate from .noise with its contributions listed | noise bench, figure out_rms_na, in CI at every corner | stretch row missed (see README); pending part decision_noise |
-| R8 | CI time of the locked Monte Carlo | whole bench of 17 cycles (680 ns) at ngspice's default reltol; sine in reset | whole takes 3 min 45 s on one thread at tt (w2); CI wall time in the README | shown |
+| R8 | CI time of the locked Monte Carlo | whole bench of 17 cycles (680 ns) at ngspice's default reltol; sine in reset | whole takes 3 min 46 s on one thread at tt (w2); CI took 124 min (CI run of commit 4630800) | missed: over the 30-minute aim, pending (ci_time) |
