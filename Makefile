@@ -3,6 +3,7 @@ PYTHON  ?= python3
 BUILD   := build
 VENV    := .venv
 CONFIG  := signoff/s2i_sh.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 
@@ -43,14 +44,19 @@ pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # WHOLE BENCH AT TYPICAL
+# The nominal run only: the bench's Monte Carlo rows would add 40 samples.
 sim: cosim venv
-	signoff sim $(CONFIG) whole --corner tt
+	signoff sim $(CONFIG) whole --corner tt --samples 0
 
 # CI
-# The build machine has two cores (nproc reports more), so sign-off runs two simulations at once.
-JOBS ?= 2
+# Every configuration in signoff/ is signed off, one simulation a core; a failed configuration
+# does not stop the next one, but fails the target.
+JOBS ?= $(shell nproc)
 test: venv cosim lint pytest
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config =="; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -56,11 +56,15 @@ xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fix
 vmout iout lin 0
 xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 
-.tran 0.02n 360n
+* KLU and a 0.5 ns step ceiling, with only the output current saved: see the README's run times
+* for what this moved at tt.
+.option klu
+.tran 0.2n 360n 0 0.5n
 
 * END OF PHASE AGAINST FINAL VALUE, BOTH DIRECTIONS
 * The end of the phase is when the next cell's fine switch would open, 38.9 ns into the cycle.
 .control
+save i(vmout)
 run
 meas tran iend_up find i(vmout) at=158.9n
 meas tran ifinal_up avg i(vmout) from=340n to=360n

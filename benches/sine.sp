@@ -41,9 +41,10 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * 5.2 us of transient ran past 40 minutes at tt with two runs sharing the machine at the
 * project's reltol of 1e-4 (CI run of commit b3c498a), so this deck, like whole, runs at ngspice's
 * default reltol (1e-3). For whole that moved the figures by under 5 nA at tt; for this deck the
-* two settings were not compared.
-.option reltol=1e-3
-.tran 0.05n 5.2u
+* two settings were not compared. KLU and a 0.5 ns step ceiling, with only the output and supply
+* currents saved: see the README's run times for what this moved at tt.
+.option reltol=1e-3 klu
+.tran 0.2n 5.2u 0 0.5n
 .meas tran idd_ua avg par('-i(vsup)*1e6') from=80n to=5.2u
 
 * HELD SAMPLES
@@ -51,6 +52,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * 39 ns), written one per line for spectrum.py.
 .control
 shell rm -f samples.txt
+save i(vmout) i(vsup)
 run
 let iheld = i(vmout)*1e9
 let n = 0

@@ -44,10 +44,15 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * The Monte Carlo row runs this deck 40 times, so it runs at ngspice's default reltol (1e-3)
 * rather than the project's 1e-4: at tt that moved dc_err_na by 3.9 nA, dc_err_untrimmed_na by
 * 4.1 nA and track_err_na by 4.5 nA, for 43 % less time (runs w1 and w2 of this bench at tt).
-.option reltol=1e-3
-.tran 0.05n 680n
+* KLU and a 0.5 ns step ceiling, with only the measured vectors saved: see the README's run times
+* for what this moved at tt.
+.option reltol=1e-3 klu
+.tran 0.2n 680n 0 0.5n
 
 * UNTRIMMED: CODE 16, CYCLE 3
+* Split at Y: the core part is the 50 uA input less the current the cell sinks through the NMOS
+* cascode in phase 2 (the pin's Norton shunt counts here); the source part is Io + Idac(16), the
+* cascode's current plus the output, less 100 uA. The two add up to the untrimmed error.
 .meas tran iout_untrim avg i(vmout) from=154.5n to=158.5n
 .meas tran dc_err_untrimmed_na param='(iout_untrim-50u)*1e9'
 
@@ -96,7 +101,11 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .control
 set pdevs = ( xcore.xj0 xcore.xjc0 xout.xio0 xout.xioc0 xout.xpc )
 set ndevs = ( xcore.xmc0 xcore.xmf0 xout.xnc0 )
-save all
+set ncasc = ( xnc0 xnc1 xnc2 xnc3 xnc4 )
+save i(vmout) i(vmin) v(cal_done) v(iin) v(iref) v(xdut.x) v(xdut.y) v(xdut.c)
+foreach dev $ncasc
+  save @m.xdut.xout.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+end
 foreach dev $pdevs
   save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
@@ -104,6 +113,16 @@ foreach dev $ndevs
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 end
 run
+let inc = 0
+foreach dev $ncasc
+  let inc = inc + @m.xdut.xout.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
+end
+meas tran inc_untrim avg inc from=154.5n to=158.5n
+meas tran iout_held avg i(vmout) from=154.5n to=158.5n
+let core_part_na = (50e-6-inc_untrim)*1e9
+let source_part_na = (iout_held+inc_untrim-100e-6)*1e9
+echo "core_part_na = $&core_part_na"
+echo "source_part_na = $&source_part_na"
 set least = 1e6
 foreach dev $pdevs
   let margin = (@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
