@@ -10,7 +10,7 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim lint venv pytest sim test clean
+.PHONY: all cosim lint venv pytest sim test crossings clean
 
 all: cosim
 
@@ -56,6 +56,18 @@ test: venv cosim lint pytest
 	status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config =="; \
 	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at every corner of crossings/crossings.toml; logs go to
+# build/crossings/, and doc/crossings.md records the results of a run, failures too.
+CROSSING_BENCHES := cmp_stab cmp_threshold noise settle whole
+crossings: cosim venv
+	mkdir -p $(BUILD)/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --samples 0 -j $(JOBS) \
+	    > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
+	  cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
 
 clean:
