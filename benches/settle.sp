@@ -56,8 +56,9 @@ xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fix
 vmout iout lin 0
 xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 
-* KLU and a 0.5 ns step ceiling, with only the output current saved: see the README's run times
-* for what this moved at tt.
+* KLU, a 0.5 ns step ceiling and only the output current saved took a run at tt from 270 s to
+* 84 s and moved error_pct from 0.0405 % to 0.0351 % (2.7 nA of the step; runs of commits 70652d2
+* and 3bb49ff at tt, five runs sharing the machine).
 .option klu
 .tran 0.2n 360n 0 0.5n
 

@@ -44,8 +44,9 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * The Monte Carlo row runs this deck 40 times, so it runs at ngspice's default reltol (1e-3)
 * rather than the project's 1e-4: at tt that moved dc_err_na by 3.9 nA, dc_err_untrimmed_na by
 * 4.1 nA and track_err_na by 4.5 nA, for 43 % less time (runs w1 and w2 of this bench at tt).
-* KLU and a 0.5 ns step ceiling, with only the measured vectors saved: see the README's run times
-* for what this moved at tt.
+* KLU, a 0.5 ns step ceiling and only the measured vectors saved took a run at tt from 165 s to
+* 65 s and moved dc_err_na by 0.6 nA, dc_err_untrimmed_na by 1.2 nA and track_err_na by 0.7 nA
+* (runs of commits 70652d2 and 3bb49ff at tt, five runs sharing the machine).
 .option reltol=1e-3 klu
 .tran 0.2n 680n 0 0.5n
 

@@ -1,82 +1,128 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading the requirements and the
-plan and working concrete cases through them. Each case below held for the plan as it stood. The
-fix is in the circuit or logic named, and the last column names the test or run that covers it;
-docs/review.md keeps each one's state.
+The plan was reviewed before any circuit existed (R1 to R8), the first circuit was reviewed
+against it (S1 to S3), and the revision after the first build was reviewed again (R9 to R13).
+Each review worked concrete cases through the design by reading. Every case below held for the
+design as it stood then. The fix is in the circuit, bench or logic named, and the last two
+columns give the test or run that covers it and its state today.
 
-First review
-------------
+Runs named here:
+
+- **CI 4630800**: `.ci/run` on a clean clone of commit 4630800, every bench at every corner.
+- **w2**: `signoff sim signoff/s2i_sh.toml whole --corner tt --samples 0` at commit cb49bfe.
+- **ct1**: `signoff sim signoff/s2i_sh.toml cmp_threshold --corner tt --samples 0` at commit cb49bfe.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 30 8 24 22 10
 
-   * - Case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - R1: pfet_01v8 needs about 1.3 V of Vsg at 50 uA at slow_cold, 1.62 V, so no PMOS cascode fits
+     - State
+   * - R1
+     - pfet_01v8 needs about 1.3 V of Vsg at 50 uA at slow_cold and 1.62 V, so no PMOS cascode
+       fits
      - blocking
      - every PMOS is pfet_01v8_lvt; the Y window counts the PMOS cascode's own Vsg
-     - whole: sat_margin_min_mv and the listed margins, every corner
-   * - R2: the trimmed DC budget did not close with a comparator band of +-60 nA
+     - whole: the listed saturation margins and sat_margin_min_mv, every corner
+     - closed: least margin 131 mV at tt (w2)
+   * - R2
+     - the trimmed DC budget did not close with a comparator band of +-60 nA
      - blocking
      - comparator judged by its effective threshold at the decision; gain chain auto-zeroed in
-       phase 1, latch at p2's fall
-     - cmp_threshold (thr_pos_na, thr_neg_na) and whole (dc_err_na), every corner
-   * - R3: X, Y and C had no current path in the non-overlap gaps
+       phase 1, TIA reset across phase 2's start, latch at p2's fall
+     - cmp_threshold and whole (dc_err_na), every corner
+     - closed at tt (+26/+25 nA, ct1); the slow corner is R10 and the revision's threshold work
+   * - R3
+     - X, Y and C had no current path in the non-overlap gaps
      - blocking
      - So on the /p1 line with Sdmp; out-dump on /p2; make-before-break drivers
      - whole: v_x_min, v_x_max, v_y_min, v_y_max, v_c_cal_end
-   * - R4: iref pin capacitance and swing put charge on C
+     - closed: X within 0.561-0.769 V, Y within 0.813-1.231 V, gaps included (w2)
+   * - R4
+     - iref pin capacitance and swing put charge on C
      - major
      - iref through a common-gate NMOS holding the pin near the iin pin's level
      - whole: v_iin_reset, v_iref_cal_p1, v_iref_cal_p2
-   * - R5: iref pin unfed in reset and after calibration
+     - closed: iref pin 0.5945 V in a calibration phase 1 and 0.6006 V in its phase 2 (w2)
+   * - R5
+     - iref pin unfed in reset and after calibration
      - blocking
      - iref dump, a PMOS diode from vdd, on whenever iref is not at C
      - whole: v_iref_min, v_iref_reset, v_iref_after; sine: idd_ua
-   * - R6: X in phase 2 moved from its phase-1b level by the cascode's Vgs and So's drop
+     - closed: pin never below 0.5757 V (w2)
+   * - R6
+     - X in phase 2 moved from its phase-1b level by the cascode's Vgs and So's drop
      - major
      - So on the cascode's drain side; cascode gate from a replica of Mf and the cascode
      - whole: dx25_mv, dx50_mv, dx75_mv, track_err_na; sine: thd_dbc
-   * - R7: held noise above the stretch row
+     - closed: X moves +28/-4/-23 mV at 25/50/75 uA, tracking 296 nA at tt (w2)
+   * - R7
+     - held noise above the stretch row
      - minor
      - the estimate is made from .noise with its parts listed, and says so
      - noise: frozen_na, hold_na, out_rms_na
-   * - R8: the locked Monte Carlo and sine runs threatened CI's time
+     - stretch row missed, printed (see R11)
+   * - R8
+     - the locked Monte Carlo and sine runs threatened CI's time
      - major
      - whole bench of 17 cycles; sine in reset
-     - README: one-thread time of whole and CI wall time
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1: the SAR decides each bit from one noisy sample, and the trim budget had no noise term;
-       with about 100 nA rms of decision noise a trial 80 nA from the threshold is wrong in about
-       one power-up in ten
+     - README: one-thread time of each bench and CI's wall time
+     - see R13
+   * - S1
+     - the search decides each bit from one noisy sample, and the trim budget had no noise term
      - major
-     - none yet: a majority of five trials per bit (28 cycles) is the candidate; it needs the
-       model's calibration bench with decision noise to be sized and shown, since transients here
-       are noiseless
-     - open on signoff/pending (decision_noise)
-   * - S2: the latch and the SAR used the same p2 edge, so each bit would read the previous
+     - taken over by R9
+     - see R9
+     - open (R9)
+   * - S2
+     - the latch and the search used the same p2 edge, so each bit would read the previous
        trial's decision
      - blocking
-     - s2i_cal is clocked by p1b's rising edge; the latch holds cmp from p2's fall until p2 rises
-       again, so the DAC still has 10 ns to settle before p2
-     - whole: cal_cycles and the trimmed error at tt
-   * - S3: no bench holds the figures with the extracted core in the whole circuit, so layout
-       coupling at gf could push the error out of the trim window unseen
+     - s2i_cal is clocked by p1b's rising edge; the latch holds cmp from p2's fall until the next
+     - whole: cal_cycles and dc_err_na
+     - closed: 8 cycles at every corner (CI 4630800)
+   * - S3
+     - no bench holds the figures with the extracted core in the whole circuit, so layout coupling
+       at gf could push the error out of the trim window unseen
      - major
-     - whole (with its Monte Carlo), sine and settle are to run with the extracted s2i_core at
-       every corner against the same limits, once the core is drawn
-     - open on signoff/pending (extracted_benches)
+     - whole (with its Monte Carlo), sine, settle, noise and cmp_stab run with the extracted core
+     - extracted runs, once the core is drawn
+     - open: the core is not drawn yet (signoff/pending: drawn_core, extracted_benches)
+   * - R9
+     - no single-shot or majority-of-five search reaches one power-up in a thousand at 83 to
+       120 nA of noise per trial
+     - major
+     - a decision rule sized in the model's calibration bench at the noise bench's held noise
+     - the model's calibration bench (share of power-ups beyond 200 nA); calibration_cycles
+     - open: the model is not built yet (signoff/pending: decision_noise)
+   * - R10
+     - the iref Norton shunt adds +23 to 33 nA that nothing cancels
+     - major
+     - a budget line of its own; the threshold bench keeps both Norton sources
+     - whole: dc_err_na at every corner; cmp_threshold with its Norton sources
+     - in work
+   * - R11
+     - a frozen noise of 40 nA cannot be reached at 1.62 V: the fine loop's bandwidth fixes a
+       thermal floor of 50 to 55 nA
+     - minor
+     - frozen part budgeted at its floor, hold part at most 25 nA
+     - noise: frozen_na and hold_na at every corner
+     - in work
+   * - R12
+     - a strong-inversion reference diode puts the vbpo sinks in triode at slow_cold
+     - major
+     - the precision gate serves Io's chain alone; the vbpo follower and replica sinks keep their
+       own moderate-inversion line
+     - whole: saturation margins at slow_cold with the vbpo sinks listed
+     - in work
+   * - R13
+     - the CI-time budget started from the wrong base (226 s per whole run where CI ran)
+     - major
+     - budget in wall minutes from one-thread times measured where CI runs
+     - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
+     - in work
