@@ -41,8 +41,9 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * 5.2 us of transient ran past 40 minutes at tt with two runs sharing the machine at the
 * project's reltol of 1e-4 (CI run of commit b3c498a), so this deck, like whole, runs at ngspice's
 * default reltol (1e-3). For whole that moved the figures by under 5 nA at tt; for this deck the
-* two settings were not compared. KLU and a 0.5 ns step ceiling, with only the output and supply
-* currents saved: see the README's run times for what this moved at tt.
+* two settings were not compared. KLU, a 0.5 ns step ceiling and only the output and supply
+* currents saved took a run at tt from 997 s to 447 s and moved thd_dbc from -68.21 to -68.88 dBc
+* and idd_ua by 0.07 uA (runs of commits 70652d2 and 3bb49ff at tt, several runs sharing the machine).
 .option reltol=1e-3 klu
 .tran 0.2n 5.2u 0 0.5n
 
