@@ -102,6 +102,17 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   deck at tt was stopped at its 40-minute limit: 5.2 us of transient at reltol 1e-4. The deck now
   runs at ngspice's default reltol, as whole does, and may take 60 minutes.
 
+- **Supply current lost with the saved vectors cut down.** With only i(vmout) and i(vsup) saved,
+  sine's `.meas ... par('-i(vsup)*1e6')` failed (`no such vector as 'v(pa_00)'`): ngspice builds a
+  par() expression as a vector of its own, which the save list left out (`signoff sim
+  signoff/s2i_sh.toml sine --corner tt`, commit 3bb49ff). The average is now taken in the control
+  block from i(vsup) itself.
+- **Untrimmed split did not add up.** The first split took the core part's input from the pin's
+  current in phase 1b, and core plus source read 110 nA below the untrimmed error at tt: the pin
+  current carries its Norton shunt (33 nA) and the charging of the pin's 100 fF while X settles.
+  The core part is now the bench's 50 uA less the NMOS cascode's current, so the parts add up
+  exactly and the shunt counts in the core part (whole at tt, commit 3bb49ff).
+
 ## Monte Carlo at slow_cold
 
 - **Trim window too narrow for corner and mismatch together** (dc_error_mismatch, CI runs of
