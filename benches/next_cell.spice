@@ -4,7 +4,7 @@
 ibias 0 nbias 10u
 rbias nbias 0 20meg
 cbias nbias 0 100f
-xbias vdd vss nbias vbp vbpc vbnc vbpo vref_f vdd vdd s2i_bias
+xbias vdd vss nbias vbp vbpc vbnc vbpo vref_f vbpi vbpci vdd vdd s2i_bias
 xcore vdd vss in x vref_f vbp vbpc p1 p1n p1a p1b s2i_core
-xout vdd vss x y vdd vdd vbp vbpc vbnc vbpo p1n vss vss vdd s2i_out
+xout vdd vss x y vdd vdd vbpi vbpci vbnc vbpo p1n vss vss vdd s2i_out
 .ends

@@ -95,14 +95,17 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran dx50_mv param='(x50_p2-x50_p1b)*1e3'
 .meas tran dx25_mv param='(x25_p2-x25_p1b)*1e3'
 .meas tran dx75_mv param='(x75_p2-x75_p1b)*1e3'
-* SATURATION MARGINS (R1)
-* Vds - Vdsat of the sources, cascodes and memories while the 25 and 75 uA samples are held;
-* ngspice gives both as magnitudes for either type. The list goes to the log; the figure is the least.
+* SATURATION MARGINS (R1, R12)
+* Vds - Vdsat of the sources, cascodes and memories, of Io's chain (diode, cascodes and sinks) and
+* of the vbpo sinks while the 25 and 75 uA samples are held; ngspice gives both as magnitudes for
+* either type. The list goes to the log; the figure is the least.
+* Y's window: y_low_mv is Y less X, the NMOS cascode's Vdsat and 0.1 V; y_high_mv is vdd less the
+* Vdsat of Io and of its cascode, 0.1 V and Y. Both must stay positive, and vbpo at least 0.2 V.
 .control
-set pdevs = ( xcore.xj0 xcore.xjc0 xout.xio0 xout.xioc0 xout.xpc )
-set ndevs = ( xcore.xmc0 xcore.xmf0 xout.xnc0 )
+set pdevs = ( xcore.xj0 xcore.xjc0 xout.xio0 xout.xioc0 xout.xpc xbias.xpi0 xbias.xpic0 )
+set ndevs = ( xcore.xmc0 xcore.xmf0 xout.xnc0 xbias.xmr0 xbias.xmrc0 xbias.xmi0 xbias.xmic0 xbias.xmd0 xbias.xmdc0 xbias.xmsof0 xbias.xmsor0 )
 set ncasc = ( xnc0 xnc1 xnc2 xnc3 xnc4 )
-save i(vmout) i(vmin) v(cal_done) v(iin) v(iref) v(xdut.x) v(xdut.y) v(xdut.c)
+save i(vmout) i(vmin) v(cal_done) v(iin) v(iref) v(xdut.x) v(xdut.y) v(xdut.c) v(vdd) v(xdut.vbpo)
 foreach dev $ncasc
   save @m.xdut.xout.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
 end
@@ -149,6 +152,26 @@ foreach dev $ndevs
   end
 end
 echo "sat_margin_min_mv = $least"
+let ylow = (v(xdut.y) - v(xdut.x) - @m.xdut.xout.xnc0.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.1)*1e3
+let yhigh = (v(vdd) - @m.xdut.xout.xio0.msky130_fd_pr__pfet_01v8_lvt[vdsat] - @m.xdut.xout.xioc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] - 0.1 - v(xdut.y))*1e3
+meas tran ylow25 min ylow from=634.5n to=638.5n
+meas tran ylow75 min ylow from=674.5n to=678.5n
+meas tran yhigh25 min yhigh from=634.5n to=638.5n
+meas tran yhigh75 min yhigh from=674.5n to=678.5n
+meas tran y25 avg v(xdut.y) from=634.5n to=638.5n
+meas tran y75 avg v(xdut.y) from=674.5n to=678.5n
+meas tran vbpo_min min v(xdut.vbpo) from=5n to=680n
+let y_low_mv = ylow25
+if ylow75 < ylow25
+  let y_low_mv = ylow75
+end
+let y_high_mv = yhigh25
+if yhigh75 < yhigh25
+  let y_high_mv = yhigh75
+end
+echo "y_low_mv = $&y_low_mv"
+echo "y_high_mv = $&y_high_mv"
+echo "v_vbpo_min = $&vbpo_min"
 quit
 .endc
 .end
