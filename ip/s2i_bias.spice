@@ -168,8 +168,8 @@ XNFO0 vdd gbo vbpo vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725
 XNFO1 vdd gbo vbpo vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNFO2 vdd gbo vbpo vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNFO3 vdd gbo vbpo vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XDGO vss gbo vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.8 pF holds the follower gate, filters the replica sinks
-XDPO vdd vbpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.7 pF: vbpo noise moves y, and y's capacitance turns it into output current
+XDGO vss gbo vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF holds the follower gate
+XDPO vdd vbpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF decoupling
 
 * VBNC REPLICA
 XPN0 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 40 uA: four Mf units at midscale, 1/gm about 2 k
