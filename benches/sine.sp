@@ -45,15 +45,18 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * currents saved: see the README's run times for what this moved at tt.
 .option reltol=1e-3 klu
 .tran 0.2n 5.2u 0 0.5n
-.meas tran idd_ua avg par('-i(vsup)*1e6') from=80n to=5.2u
 
-* HELD SAMPLES
-* One sample a cycle, the mean over 34.5-38.5 ns of phase 2 (the next cell's fine switch opens at
-* 39 ns), written one per line for spectrum.py.
+* SUPPLY CURRENT AND HELD SAMPLES
+* The supply current is measured in the control block, because a .meas on par() needs a vector
+* that the save list leaves out. One held sample a cycle, the mean over 34.5-38.5 ns of phase 2
+* (the next cell's fine switch opens at 39 ns), written one per line for spectrum.py.
 .control
 shell rm -f samples.txt
 save i(vmout) i(vsup)
 run
+meas tran idd avg i(vsup) from=80n to=5.2u
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
 let iheld = i(vmout)*1e9
 let n = 0
 while n < 128
