@@ -1,4 +1,4 @@
-* s2i_cmp transimpedance inverter loop gain, return ratio of the inverter transconductance
+* s2i_cmp transimpedance amplifier loop gain, return ratio of the input transconductance
 .include ../ip/s2i_dac.spice
 .include ../ip/s2i_cmp.spice
 
@@ -10,37 +10,28 @@ xdac vdd 0 y ibdac vbdac 0 0 0 0 0 s2i_dac
 vy y 0 {0.6*vdd}
 ibd ibdac 0 2.5u
 rbd ibdac 0 20meg
-ibn vdd vbnc 50u
-rbn vdd vbnc 20meg
-xbn1 vbnc vbnc xr 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xbn0 xr xr 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 ibc ibcmp 0 10u
 rbc ibcmp 0 20meg
 
 * PHASE
-* starts in p1 (c carries no current); p2 is set by alter below
+* starts in phase 1 (c carries no current, the TIA shorted by rs); p2 is set by alter below
 iref iref 0 50u
 ciref iref 0 100f
-vp1 p1 0 {vdd}
 vp2 p2 0 0
 ven cal_en 0 {vdd}
 iout vdd c 0
-cout c 0 20f
+cout c 0 130f
 
-xcmp vdd 0 c iref cal_en p1 p2 cmp ibcmp vbdac vbnc s2i_cmp
+xcmp vdd 0 c iref cal_en p2 cmp ibcmp vbdac s2i_cmp
 xload cmp 0 0 vdd vdd cmp_l sky130_fd_sc_hd__inv_1
 
 * RETURN RATIO
-* the inverter's transconductance is cancelled by opposite sources (gains from the operating
-* point) and a test current takes its place at o; control voltages are ac-coupled so the
-* cancelling sources carry no dc
+* The input units' transconductance is cancelled by an opposite source (its gain from the
+* operating point) and a test current takes its place at o; the control voltage is ac-coupled so
+* the cancelling source carries no dc.
 rcd c cdc 1t
 ccd cdc 0 1
-rtd xcmp.tf tfd 1t
-ctd tfd 0 1
 gcn 0 xcmp.o c cdc 0
-gcs 0 xcmp.o xcmp.tf tfd 0
-gcp 0 xcmp.o c cdc 0
 itest 0 xcmp.o dc 0 ac 1
 
 .control
@@ -50,27 +41,19 @@ let t0 = vector(2)
 let k = 0
 while k < 2
   if k = 1
-    * p2 with calibration: c takes the output current and iref
+    * p2 with calibration: c takes the output stage (its drain, about 130 fF) and iref
     alter gcn gain = 0
-    alter gcs gain = 0
-    alter gcp gain = 0
     op
     let vv = v(vdd)
-    alter vp1 dc = 0
     alter vp2 dc = $&vv
     alter iout dc = 50.125e-6
-    alter cout c = 50f
   end
   op
-  let gmn = @m.xcmp.xtn.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let gmp = @m.xcmp.xtp.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let gmn = 4*@m.xcmp.xtn0.msky130_fd_pr__nfet_01v8_lvt[gm]
   set gn = $&gmn
-  set gp = $&gmp
   alter @gcn[gain] = $gn
-  alter @gcs[gain] = -$gn
-  alter @gcp[gain] = $gp
   ac dec 40 1k 10G
-  let tl = $gn*(v(c)-v(xcmp.tf)) + $gp*v(c)
+  let tl = $gn*v(c)
   let mag = db(tl)
   let ph = 180/pi*cph(tl)
   meas ac tlf find mag at=1k

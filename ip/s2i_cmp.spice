@@ -1,14 +1,15 @@
-.subckt s2i_cmp vdd vss c iref cal_en p1 p2 cmp ibcmp vbdac vbnc
+.subckt s2i_cmp vdd vss c iref cal_en p2 cmp ibcmp vbdac
 
 * GATING
-* rs shorts the TIA (o to c) from p2's fall + 3.4 ns to p2's rise + 3.4 ns, so c is
-* held at the trip point while the output stage's drain joins it; az (p1) zeroes the
-* gain chain on that level; the latch decides at p2's fall, before rs closes.
-XIEN cal_en vss vss vdd vdd en_n sky130_fd_sc_hd__inv_1 ; power-down level for the PMOS switches
-XASON p2d0 cal_en vss vss vdd vdd s_on sky130_fd_sc_hd__and2_1 ; c-side switches: phase 2 of calibration, delayed one cell
+* az zeroes the gain chain and rs shorts the TIA from p2's fall to p2's rise, each delayed
+* 3.4 ns by twelve delay cells, so the output stage and iref join c and settle while the
+* chain is held at zero. The latch decides at p2's fall, before they close again. az opens one gate before rs,
+* so the chain sees the rs charge as a transient that the TIA clears.
+XIEN cal_en vss vss vdd vdd en_n sky130_fd_sc_hd__inv_1 ; power-down level for the twin bias switch
+XD0 p2 vss vss vdd vdd p2d0 sky130_fd_sc_hd__dlygate4sd3_1 ; iref joins c after the output
+XASON p2d0 cal_en vss vss vdd vdd s_on sky130_fd_sc_hd__and2_1 ; c-side switches: phase 2 of calibration
 XNSOF p2d0 cal_en vss vss vdd vdd s_off sky130_fd_sc_hd__nand2_1 ; dump-side switches: the complement of s_on
-XD0 p2 vss vss vdd vdd p2d0 sky130_fd_sc_hd__dlygate4sd3_1 ; first of twelve delay cells, 3.4 ns in all at tt
-XD1 p2d0 vss vss vdd vdd p2d1 sky130_fd_sc_hd__dlygate4sd3_1
+XD1 p2d0 vss vss vdd vdd p2d1 sky130_fd_sc_hd__dlygate4sd3_1 ; second of twelve delay cells, 3.4 ns in all at tt
 XD2 p2d1 vss vss vdd vdd p2d2 sky130_fd_sc_hd__dlygate4sd3_1
 XD3 p2d2 vss vss vdd vdd p2d3 sky130_fd_sc_hd__dlygate4sd3_1
 XD4 p2d3 vss vss vdd vdd p2d4 sky130_fd_sc_hd__dlygate4sd3_1
@@ -19,17 +20,35 @@ XD8 p2d7 vss vss vdd vdd p2d8 sky130_fd_sc_hd__dlygate4sd3_1
 XD9 p2d8 vss vss vdd vdd p2d9 sky130_fd_sc_hd__dlygate4sd3_1
 XD10 p2d9 vss vss vdd vdd p2d10 sky130_fd_sc_hd__dlygate4sd3_1
 XD11 p2d10 vss vss vdd vdd p2d sky130_fd_sc_hd__dlygate4sd3_1
-XARS p2d cal_en vss vss vdd vdd rs sky130_fd_sc_hd__and2b_1 ; rs: calibration, outside p2 delayed
+XAAZ p2d cal_en vss vss vdd vdd az sky130_fd_sc_hd__and2b_1 ; az: calibration, outside p2 delayed
+XNAZ az vss vss vdd vdd az_n sky130_fd_sc_hd__inv_1 ; drives the az dummies
+XARS az cal_en vss vss vdd vdd rs sky130_fd_sc_hd__and2_1 ; rs: az one gate later
 XNRS rs vss vss vdd vdd rs_n sky130_fd_sc_hd__inv_1 ; drives the rs dummies
-XAAZ p1 cal_en vss vss vdd vdd az sky130_fd_sc_hd__and2_1 ; az: phase 1 of calibration
-XNAZ p1 cal_en vss vss vdd vdd az_n sky130_fd_sc_hd__nand2_1 ; drives the az dummies
 XACK p2 cal_en vss vss vdd vdd ck_n sky130_fd_sc_hd__and2_1 ; latch clock: it falls with p2
 
 * IREF PATH
-XCG dref vbnc iref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; W=20: 50 uA near weak inversion
+* The common gate holds the iref pin 0.2 V below c, so it stays saturated with its drain at c.
+* Its gate is a replica stack at 10 uA: eight CG units (1/40 of the CG's density, weak
+* inversion) on two TIA units (half their density, below c's level). In power-down the gate
+* goes to vdd and the CG passes iref to the dump as a switch.
+XCG dref vbcg iref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; CG unit, 50 uA
+XCR0 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; replica: 8 CG units, weak inversion
+XCR1 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR2 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR3 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR4 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR5 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR6 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR7 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCB0 cr cr cb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; TIA unit
+XCB1 cr cr cb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XCBS cb cal_en vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the stack in power-down
+XCP vbcg vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of XBD: 10 uA
+XCU vbcg cal_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; CG gate at vdd in power-down
+XCDG vss vbcg vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF against the CG's Cgd kick
 XSRC c s_on dref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 50 uA at < 20 mV
 XSRD idump s_off dref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as Src, to the dump
-XDMP idump idump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.04 as=1.04 pd=7.78 ps=7.78 ; W/L=7.2: dump near the level of c
+XDMP idump idump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.04 as=1.04 pd=7.78 ps=7.78 ; W/L=7.2: 0.59 V at slow_cold
 
 * HALF LSB
 * one DAC unit halved by a 2:1 mirror, sunk from c in p2, from the iref dump otherwise;
@@ -43,36 +62,44 @@ XHSC c s_on hm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XHSD idump s_off hm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as Hsc, to the dump
 
 * TIA
-XTP o c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; trip near 0.9 V
-XTN o c tf vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.74 ps=3.74 ; 28 uA: settles within 3 ns once linear
-XTF tf cal_en vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down footer
+* NMOS input units at 10 uA: 3.2/2 sits within 4 mV of the next cell's input pin over the
+* corners, so c trips at the level the load holds the output
+XTN0 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 4 units of 10 uA
+XTN1 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XTN2 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XTN3 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XTP0 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 units of XBD: 40 uA, off with vbg in power-down
+XTP1 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP2 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP3 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF o c vss sky130_fd_pr__res_high_po w=0.35 l=270 ; 250 kOhm: 20 nA gives 5 mV at o
-XCF o c sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF lead: phase margin above 75 deg
-XRS o rs c vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 2 kOhm: c back at trip 3 ns after a 50 fC kick
-XRDC c rs_n c vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 ; half-size dummy: takes back half of rs charge on c
-XRDO o rs_n o vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 ; half-size dummy on o
+XCF o c sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF: phase margin 74 deg or more with 300 fF at c
+XRS o rs c vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; small: c is held by the TIA's 1/gm, 3 kOhm
+XRDC c rs_n c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half-size dummy: takes back half of rs charge on c
+XRDO o rs_n o vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half-size dummy on o
 
 * GAIN CHAIN
 * auto-zeroed on az, each stage diode-connected through its reset switch
 XCK1 o g1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF: light load on o
 XG1N o1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W/L 4 at the 10 uA of G1p
-XG1P o1 vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA: recovers from the p2 kick in time
-XZ1 g1 az o1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L=0.3: twice the dummy channel
-XZ1D g1 az_n g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; dummy, L trimmed for zero net charge
+XG1P o1 vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA
+XZ1 g1 az o1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the dummy: channel and overlap charge both cancel
+XZ1D g1 az_n g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half-size dummy
 XCK2 o1 g2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12 fF: light load on o1
 XG2N o2 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as G1n
 XG2P o2 vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as G1p
-XZ2 g2 az o2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as Z1
+XZ2 g2 az o2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as Z1
 XZ2D g2 az_n g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as Z1d
 
 * BIAS
 * the ibcmp sink stays on in power-down, into a twin of the bias diode: switching
-* it would move the shared ibias gate and, through vbp, Io by ~0.7 uA for 100 ns
+* it would move the shared ibias gate and, through vbp, Io by ~0.7 uA for 100 ns.
+* The switches are NMOS: a PMOS switch at the diode's level passed 2.5 uA at slow_cold.
 XBD vbg vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA from ibcmp
-XBS vbg en_n ibcmp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes ibcmp to the diode when enabled
+XBS vbg cal_en ibcmp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes ibcmp to the diode when enabled
 XBU vbg cal_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds vbg at vdd in power-down: stages off
 XKD kd kd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twin of XBD: same ibcmp level
-XKS kd cal_en ibcmp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes ibcmp to the twin in power-down
+XKS kd en_n ibcmp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes ibcmp to the twin in power-down
 
 * LATCH
 XND o2 cal_en vss vss vdd vdd dd sky130_fd_sc_hd__nand2_1 ; inverts o2; held high in power-down

@@ -24,6 +24,6 @@ xout vdd vss x y iout c vbp vbpc vbnc vbpo s_dmp s_out s_cal s_odmp s2i_out
 xdac vdd vss y ibdac vbdac trim4 trim3 trim2 trim1 trim0 s2i_dac
 
 * COMPARATOR
-xcmp vdd vss c iref cal_en p1 p2 cmp ibcmp vbdac vbnc s2i_cmp
+xcmp vdd vss c iref cal_en p2 cmp ibcmp vbdac s2i_cmp
 
 .ends
