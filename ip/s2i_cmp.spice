@@ -2,24 +2,16 @@
 
 * GATING
 * az zeroes the gain chain and rs shorts the TIA from p2's fall to p2's rise, each delayed
-* 3.4 ns by twelve delay cells, so the output stage and iref join c and settle while the
-* chain is held at zero. The latch decides at p2's fall, before they close again. az opens one gate before rs,
+* 5 ns by one RC, so the output stage and iref join c and settle while the chain is held at
+* zero. The latch decides at p2's fall, before they close again. az opens one gate before rs,
 * so the chain sees the rs charge as a transient that the TIA clears.
 XIEN cal_en vss vss vdd vdd en_n sky130_fd_sc_hd__inv_1 ; power-down level for the twin bias switch
 XD0 p2 vss vss vdd vdd p2d0 sky130_fd_sc_hd__dlygate4sd3_1 ; iref joins c after the output
 XASON p2d0 cal_en vss vss vdd vdd s_on sky130_fd_sc_hd__and2_1 ; c-side switches: phase 2 of calibration
 XNSOF p2d0 cal_en vss vss vdd vdd s_off sky130_fd_sc_hd__nand2_1 ; dump-side switches: the complement of s_on
-XD1 p2d0 vss vss vdd vdd p2d1 sky130_fd_sc_hd__dlygate4sd3_1 ; second of twelve delay cells, 3.4 ns in all at tt
-XD2 p2d1 vss vss vdd vdd p2d2 sky130_fd_sc_hd__dlygate4sd3_1
-XD3 p2d2 vss vss vdd vdd p2d3 sky130_fd_sc_hd__dlygate4sd3_1
-XD4 p2d3 vss vss vdd vdd p2d4 sky130_fd_sc_hd__dlygate4sd3_1
-XD5 p2d4 vss vss vdd vdd p2d5 sky130_fd_sc_hd__dlygate4sd3_1
-XD6 p2d5 vss vss vdd vdd p2d6 sky130_fd_sc_hd__dlygate4sd3_1
-XD7 p2d6 vss vss vdd vdd p2d7 sky130_fd_sc_hd__dlygate4sd3_1
-XD8 p2d7 vss vss vdd vdd p2d8 sky130_fd_sc_hd__dlygate4sd3_1
-XD9 p2d8 vss vss vdd vdd p2d9 sky130_fd_sc_hd__dlygate4sd3_1
-XD10 p2d9 vss vss vdd vdd p2d10 sky130_fd_sc_hd__dlygate4sd3_1
-XD11 p2d10 vss vss vdd vdd p2d sky130_fd_sc_hd__dlygate4sd3_1
+XRD p2 p2r vss sky130_fd_pr__res_high_po w=0.35 l=108 ; 100 kOhm, the one delay element
+XCD2 p2r vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF: RC 7 ns, p2 delayed 5 ns at the buffer's threshold
+XBD2 p2r vss vss vdd vdd p2d sky130_fd_sc_hd__buf_1 ; squares the RC edge
 XAAZ p2d cal_en vss vss vdd vdd az sky130_fd_sc_hd__and2b_1 ; az: calibration, outside p2 delayed
 XNAZ az vss vss vdd vdd az_n sky130_fd_sc_hd__inv_1 ; drives the az dummies
 XARS az cal_en vss vss vdd vdd rs sky130_fd_sc_hd__and2_1 ; rs: az one gate later
