@@ -37,10 +37,10 @@ XCB1 cr cr cb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 
 XCBS cb cal_en vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the stack in power-down
 XCP vbcg vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of XBD: 10 uA
 XCU vbcg cal_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; CG gate at vdd in power-down
-XCDG vss vbcg vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF against the CG's Cgd kick
+XCDG vss vbcg vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.4 pF against the CG's Cgd kick
 XSRC c s_on dref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 50 uA at < 20 mV
 XSRD idump s_off dref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as Src, to the dump
-XDMP idump idump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.04 as=1.04 pd=7.78 ps=7.78 ; W/L=7.2: 0.59 V at slow_cold
+XDMP idump idump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 ad=2.09 as=2.09 pd=14.98 ps=14.98 ; W/L=14.4: 0.71 V at slow_cold, the CG saturated in phase 1
 
 * HALF LSB
 * one DAC unit halved by a 2:1 mirror, sunk from c in p2, from the iref dump otherwise;
