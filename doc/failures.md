@@ -113,6 +113,22 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   The core part is now the bench's 50 uA less the NMOS cascode's current, so the parts add up
   exactly and the shunt counts in the core part (whole at tt, commit 3bb49ff).
 
+## Noise bench
+
+- **Memory gates at 0 V in the static phases.** The noise bench's operating points left each memory
+  gate whose switch was open with no DC path, so ngspice put it near 0 V: in phase 1b Mc was off
+  and Mf carried J and the input (100 uA instead of 50), and in phase 2 both memories were off and
+  X sat at vdd. The frozen part was read with Mf at twice its current, and the hold part left out
+  J and both memories' channel noise, its largest terms (noise at tt, commit 3c7cb37: X at 1.80 V
+  in phase 2). A 1 TOhm tie to the held level was tried first; with ngspice's default gmin of
+  1e-12 S on the switch junctions it divided the level by two, and with gmin cut to 1e-14 S the
+  operating point failed its gmin and source stepping and the noise analysis read 1.7 nA against
+  an AC gain of 1 from Y to the output. Each held gate is now tied to the level of its last
+  sampling phase through a 1 GH inductor: a short for the operating point, an open with no noise
+  above 1 kHz. At tt the frozen part went from 87 to 79 nA and the hold part from 60 to 83 nA,
+  of which the memories' channel noise is 58 nA (`signoff sim signoff/s2i_sh.toml noise --corner
+  tt`, commit 9fea75d with the new deck).
+
 ## Monte Carlo at slow_cold
 
 - **Trim window too narrow for corner and mismatch together** (dc_error_mismatch, CI runs of
