@@ -113,6 +113,64 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   The core part is now the bench's 50 uA less the NMOS cascode's current, so the parts add up
   exactly and the shunt counts in the core part (whole at tt, commit 3bb49ff).
 
+## Output source Io (precision chain)
+
+- **Node-name clash in s2i_bias.** The first scratch run of the new chain read Io units at 17 uA
+  and 340 uA of excess supply current: the new pin diode's node `nr` already named the Mf replica's
+  node in the vbnc stack, so the two were shorted. Renamed to `nrf` (scratch chain bench at tt).
+- **vbpo 40-75 mV low.** The moderate-inversion line was first fed from an uncascoded J unit on
+  vbp, which sat at 1.1 V of Vsd against the cascoded diode's 0.3 V and carried about 8 % more
+  current, so vbpo read 0.188 V at slow_cold instead of 0.228 V. It is now fed from an Io unit
+  (L=10) on vbpi, and vbpo reads 0.227 V (scratch chain bench at tt, slow_cold and fast_hot).
+- **Io's cascode in triode when hot.** The first vbpci diode (W=4, L=10) held Io's Vsd at
+  Vdsat + 0.20 to 0.25 V, which left the cascode 0.04-0.09 V at Y of 1.22-1.3 V at fast_hot and at
+  ss 85 C. With W=6, L=10 the cascode keeps at least 92 mV of margin at every corner in whole
+  (scratch chain bench; whole at the three corners, commit 1366015 of the Io work).
+- **Settling at slow_cold rose from 0.027 % to 0.095 %.** The bias nodes move less than 0.1 mV
+  after the step. The old Io held the slow_cold output 2.9 uA low, so the next cell sampled about
+  72 uA; it now samples 74.3 uA, and at that level its fine loop is still settling at the end of
+  the phase. The old circuit with ibias raised 3 % (output 74.5 uA) reads 0.115 %. Not changed:
+  the row is met (`settle --corner slow_cold`, scratch copies of the deck with both netlists).
+- **Larger vbpo decoupling failed settling.** vbpo and follower-gate decoupling of 1.7 pF and 0.8 pF
+  cut the hold noise from 59.5 to 52.6 nA at tt (on the noise bench as it then was), but settle at
+  slow_cold went to 0.114 %: vbpo recovers from the output cascode's coupling with a time constant
+  of about 6 ns, and the follower gate takes tens of ns. Reverted to 0.2 pF each.
+
+## Comparator threshold (cmp_threshold on the whole IP)
+
+The threshold bench was rebuilt on the whole IP with both Norton sources before any fix, and on
+the old comparator (commit 1e59783 of the comparator work) it read thr_na 0.5 / 80.4 / 157.5 /
+0.9 nA and path_na -15.6 / 8.9 / -178.3 / -28.4 nA at tt / slow_cold / ss 1.62 V 85 C / fast_hot,
+with C 229 / 58 / 143 / 392 mV above the next cell's input pin
+(`signoff sim signoff/s2i_sh.toml cmp_threshold --corner C --samples 0`, and `--corner slow_cold
+--at temp=85`).
+
+- **Comparator starved at slow_cold.** Every stage ran at 2.5 uA: the PMOS pass switch XBS, with
+  its source at vbg (0.79 V), passed 2.45 of ibcmp's 10 uA and the ibcmp node sat at 20 mV. XBS
+  and XKS are now NMOS (scratch transient of cmp_threshold at slow_cold, device currents at 195 ns).
+- **C tripped far from the load's level.** The CMOS inverter tripped 58 to 392 mV above the load
+  pin, and at ss 85 C that left the output's PMOS cascode about 70 mV of Vsd in calibration, so
+  the calibration path and the held path differed by -178 nA. The TIA is now four NMOS input units
+  of 3.2/2 at 10 uA with current-source loads, which sit within 3.4 mV of the next cell's input
+  pin at every corner.
+- **iref common gate in triode once C moved down.** With its gate on vbnc its source sat only about
+  0.1 V below C, and the iref pin followed its drain by 0.54 to 0.58 V across phase 2 at slow_cold.
+  Its gate now comes from its own replica stack, 0.2 V below C.
+- **Gain chain saturated by the phase-2 kick.** Zeroed in phase 1, stage 1 took the kick when
+  phase 2 began and was still 120 mV off at 26 ns, recovering at the decision (tt). az now follows
+  rs, so the chain is held at zero through the kick.
+- **az dummies did not cancel.** g1 moved +2.4 to +3.3 mV when az opened: an L=0.3 switch with an
+  L=0.15 dummy cancels the channel charge but leaves twice the overlap charge. The switch is now
+  0.84/0.15 with a half-width 0.42/0.15 dummy.
+- **Threshold set by the solver.** At fast_hot thr_na read 44 nA with trapezoidal steps at
+  reltol 1e-3 and a 0.5 ns ceiling, against -2 nA in a converged run at a 0.05 ns ceiling: those
+  settings cross the az and rs edges in one step and the trapezoidal method rings after them. The
+  bench runs gear at reltol 1e-4, within 4 nA of the converged run (scratch copies at fast_hot).
+- **Delay chain released too early at slow_cold.** With the chain of twelve delay cells the az and
+  rs release came about 4 ns after p2 rose at slow_cold, while the output was still settling, and
+  thr_na read -171 nA. One RC delay (100 kOhm res_high_po, 72 fF, buf_1), 3.8 ns at fast_hot to
+  7.1 ns at slow_cold, reads 0.2 nA there.
+
 ## Noise bench
 
 - **Memory gates at 0 V in the static phases.** The noise bench's operating points left each memory
