@@ -46,7 +46,10 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * 4.1 nA and track_err_na by 4.5 nA, for 43 % less time (runs w1 and w2 of this bench at tt).
 * KLU, a 0.5 ns step ceiling and only the measured vectors saved took a run at tt from 165 s to
 * 65 s and moved dc_err_na by 0.6 nA, dc_err_untrimmed_na by 1.2 nA and track_err_na by 0.7 nA
-* (runs of commits 70652d2 and 3bb49ff at tt, five runs sharing the machine).
+* (runs of commits 70652d2 and 3bb49ff at tt, five runs sharing the machine). Against a converged
+* run (reltol 1e-4, 0.1 ns ceiling, where gear and trapezoidal agree within 1 nA) these settings
+* read dc_err_na within 5 nA and track_err_na within 31 nA at tt, slow_cold and fast_hot; gear at
+* these settings was 20-45 nA off, so the method stays trapezoidal (runs of commit 2b83c0a).
 .option reltol=1e-3 klu
 .tran 0.2n 680n 0 0.5n
 
