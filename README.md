@@ -17,7 +17,7 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 
 ```
                  vdd                                   vdd            vdd
-                  | J = 50 uA, cascoded PMOS            | Io 94.5 uA    | trim DAC 0-7.75 uA
+                  | J = 50 uA, cascoded PMOS            | Io 95 uA      | trim DAC 0-7.75 uA
                   v                                     v               v
  iin --[Sin p1]--> X --[NMOS cascode, So on /p1]------> Y <-------------+
   \--[Sdmp /p1]--> in-dump                              |
@@ -33,8 +33,8 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | s2i_core | ip/s2i_core.spice | J, Mc, Mf, Sc, Sf, Sr, Sin, Sdmp, in-dump |
 | s2i_out | ip/s2i_out.spice | Io, NMOS and PMOS cascodes, So, output steering, out-dump |
 | s2i_dac | ip/s2i_dac.spice | 5-bit binary-weighted PMOS trim DAC, 31 repeated units (typed out by ip/gen_dac.py) |
-| s2i_cmp | ip/s2i_cmp.spice | transimpedance inverter comparator, auto-zeroed gain chain, latch, iref common-gate and dump, half LSB |
-| s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias |
+| s2i_cmp | ip/s2i_cmp.spice | transimpedance comparator (NMOS input at the next cell's level, current-source loads), auto-zeroed gain chain, latch, iref common gate on its own replica, iref dump, half LSB |
+| s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias: Io's precision chain in strong inversion, and a moderate-inversion line for vbpo and the other plain sinks |
 | s2i_drv | ip/s2i_drv.spice | phase drivers and gating, sky130_fd_sc_hd cells |
 | s2i_cal | rtl/s2i_cal.sv | trim search, clocked by p1b's rising edge |
 
@@ -45,7 +45,7 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | vdd, vss | supply | 1.62-1.98 V |
 | iin | current in | 25-75 uA into the pin |
 | iout | current out | 100 uA - iin, out of the pin into the next cell, in phase 2 |
-| iref | current | 50 uA drawn out of the pin by the user, all the time |
+| iref | current | 50 uA drawn out of the pin by the user, all the time; the pin sits at 0.38-0.49 V in calibration and 0.64-1.16 V otherwise |
 | ibias | current in | 10 uA into the pin |
 | p1, p1a, p1b, p2 | clock in | phases, 40 ns period (timing below) |
 | cal_en | in | high during calibration (from s2i_cal) |
@@ -62,62 +62,103 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 ## Results
 
 All figures are on the schematic: no block is drawn or extracted yet. Each comes from the CI run
-of commit 4630800 (`make test`, which ends in `signoff run signoff/s2i_sh.toml`; its report is
-build/signoff/s2i_sh/report.json), unless the row names another run. Corners: tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C).
+of commit 1c29f06 (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff
+run` on signoff/s2i_core.toml and signoff/s2i_sh.toml; reports in build/signoff/NAME/), unless a
+row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), fast_hot (ff,
+1.98 V, 85 C). The datasheet's table is build/signoff/s2i_sh/spec/table.md of that run.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 296 nA | | | met |
-| function | at most 1000 nA | 296 nA | 456 nA | 141 nA | met |
-| dc_error_trimmed | at most 200 nA | 36.5 nA | 148 nA | 43.1 nA | met |
-| dc_error_untrimmed (stretch) | none | -65 nA | -2854 nA | +2365 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 2402 nA; 25 of 40 above 300 nA | | missed, pending |
+| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 356 nA | | | met |
+| function | at most 1000 nA | 356 nA | 532 nA | 150 nA | met |
+| dc_error_trimmed | at most 200 nA | 113 nA | 99.6 nA | 89.4 nA | met |
+| dc_error_untrimmed (stretch) | none | -141 nA | -193 nA | +63 nA | printed |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 147 nA (85 C); 40 samples 12-147 nA | | met |
 | calibration_cycles | at most 40 | 8 | 8 | 8 | met |
-| thd | at most -46 dBc | -68.2 dBc | -58.0 dBc | -72.4 dBc | met |
-| supply_current | at most 500 uA, tt | 343 uA | | | met |
-| settling | at most 0.1 % | 0.041 % | 0.027 % | 0.052 % | met |
-| held_noise (stretch) | at most 60 nA rms | 125 nA | 107 nA | 123 nA | missed, printed |
-| comparator_stability | at least 45 deg | 87.6 deg | 86.4 deg | 88.5 deg | met |
-| model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending (model_sndr as a project row) |
+| thd | at most -46 dBc | -67.8 dBc | -56.3 dBc | -69.5 dBc | met |
+| supply_current | at most 500 uA, tt | 393 uA | | | met |
+| settling | at most 0.1 % | 0.033 % | 0.093 % | 0.063 % | met |
+| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 111 nA | missed, printed |
+| comparator_stability | at least 45 deg | 86.6 deg | 74.3 deg | 88.7 deg | met |
+| dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 100 nA | | met |
+| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 97.7 nA | met |
+| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.033 % | 0.093 % | 0.063 % | met on the schematic; open until the core is drawn |
+| model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
 
-The sine test's SNDR is 62.9, 55.9 and 65.1 dB at tt, slow_cold and fast_hot. The sine and whole
-decks run at ngspice's default reltol (1e-3; see their comments); for sine the figures were not
-compared against the project's 1e-4 on this circuit.
+The untrimmed error in two parts (whole, at code 16 in reset): the core part is the 50 uA input
+less the current the cell sinks through the NMOS cascode, and the source part is Io + Idac(16)
+less 100 uA. The trim window reaches untrimmed errors from -3.75 to +4.0 uA; its centre is
++125 nA.
 
-The comparator's decision threshold (no row of its own; design review R2) is +26 nA after a 0 and
-+25 nA after a 1 at tt (`signoff sim signoff/s2i_sh.toml cmp_threshold --corner tt`, run ct1 of
-docs/review.md); `signoff run` does not run that bench, as no row uses it.
-The mismatch row misses for two reasons seen in the same run: the untrimmed error moves from -65 nA
-at tt to -2854 nA at slow_cold, and mismatch spreads it by about 1.6 uA more, so samples below
-about -4 uA fall outside the 5-bit window and the search ends at its end code (worst -6056 nA
-untrimmed); and at 85 C the trimmed error sits 230-700 nA high even inside the window.
-signoff/pending holds every open item; CI prints it.
+| | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
+|---|---|---|---|---|---|
+| core part | +1274 nA | +1396 nA | +1350 nA | mean +1390, sigma 84 nA | mean +1016, sigma 72 nA |
+| source part | -1415 nA | -1589 nA | -1287 nA | mean -1692, sigma 334 nA | mean -1514, sigma 250 nA |
+| untrimmed error | -141 nA | -193 nA | +63 nA | -1108 to +95 nA, sigma 346 nA | -1103 to -207 nA, sigma 260 nA |
+| trimmed error | 113 nA | 99.6 nA | 89.4 nA | 12 to 140 nA, mean 68 nA | 19 to 147 nA, mean 65 nA |
+
+The held noise is an estimate from .noise in two static phases (ngspice has no periodic noise
+analysis): the frozen part is the noise that Mf's gate holds when Sf opens, the hold part is the
+output current noise in phase 2 up to the next cell's fine-sample noise bandwidth.
+
+| noise | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| frozen part | 79.0 nA | 79.7 nA | 78.5 nA |
+| hold part | 82.6 nA | 85.2 nA | 78.2 nA |
+| total | 114 nA | 117 nA | 111 nA |
+| noise bandwidth | 161 MHz | 217 MHz | 140 MHz |
+
+The stretch row is out of reach as the cell stands: at tt the memories' own channel noise in
+phase 2 is 58 nA of the hold part (Mf 42 nA, Mc 41 nA), Io 32 nA and J 27 nA, and the frozen part
+sits at the fine loop's thermal floor (design review R11). The sine test's SNDR is 62.5, 54.8 and
+63.3 dB at tt, slow_cold and fast_hot.
+
+The comparator's effective threshold has no row; `signoff sim signoff/s2i_sh.toml cmp_threshold`
+runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. At commit
+3df7c29 of the comparator work (the same s2i_cmp as this run) the threshold was -3.2 / +10.4 /
+-9.1 nA and the path difference -8.6 / -14.8 / -12.6 nA at tt / slow_cold / fast_hot, and
+-9.8 nA and -33.2 nA at ss, 1.62 V, 85 C. The crossings of the specification's ranges are in
+doc/crossings.md, the design failures in doc/failures.md and the design review in
+doc/design_review.rst. signoff/pending holds every open item; CI prints it.
 
 ## Commands
 
 ```
-make sim     # the whole bench at the typical corner, printing its figures
-make test    # venv, d_cosim build, lint, pytest, then signoff run of the whole configuration
+make sim        # the whole bench once at the typical corner (no Monte Carlo samples)
+make test       # venv, d_cosim build, lint, pytest, then signoff run of every configuration in signoff/
+make crossings  # each block's shortest bench at the crossings of crossings/crossings.toml, outside CI
 ```
 
 `make test` is what CI runs (.ci/run). It needs `signoff`, the project's sign-off tool, which runs
 every bench at the corners and holds each figure to the specification's locked limits
-(signoff/s2i_sh.limits.toml, an exact copy of the lock). Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending, which CI prints.
-It also needs ngspice 45, Verilator, Yosys, Icarus Verilog and the SKY130 kit, which are on the
-build machine; .ci/run checks for each and installs make and patch if missing. The Python
-packages (numpy, scipy, pytest) are installed into .venv by `make venv`.
+(signoff/s2i_sh.limits.toml and signoff/s2i_core.limits.toml, exact copies of the lock). Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on
+signoff/pending, which CI prints first. It also needs ngspice 45, Verilator, Yosys, Icarus Verilog
+and the SKY130 kit, which are on the build machine; .ci/run checks for each and installs make and
+patch if missing. The Python packages (numpy, scipy, pytest) are installed into .venv by
+`make venv`. `make test` runs as many simulations at once as `nproc` reports (JOBS).
 
 ## Run times
 
-- One whole run at tt on one thread: 3 min 46 s (`signoff sim signoff/s2i_sh.toml whole --corner tt
-  --samples 0 -j 1`, run w2 of docs/review.md, commit cb49bfe).
-- CI wall time, `.ci/run` on a clean clone with an empty HOME, two simulations at once on the
-  build machine's two cores: 2 h 4 min (124 min 18 s; commit 4630800). That run ended SIGNOFF FAIL
-  on one item only: the pending row for thd, which met at every corner, so the row is removed.
-  Most of the time is the 43 whole runs of the function and Monte Carlo rows, then three sine
-  runs of 5.2 us each. This misses the specification's 30-minute aim for CI; signoff/pending lists it
-  (ci_time).
+One-thread time of each bench at tt, measured by running the deck that signoff wrote (run.sp) on
+its own with ngspice on the CI machine, commit 1c29f06, with at most one other simulation running:
+
+| bench | one run at tt | runs in one CI run | sum |
+|---|---|---|---|
+| whole | 34 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 25.5 min |
+| sine | 334 s | 3 | 16.7 min |
+| settle | 49 s | 9 (3 corners in each configuration, 3 in the settling fault) | 7.4 min |
+| noise | 18 s | 3 | 0.9 min |
+| cmp_stab | 1.3 s | 3 | 0.1 min |
+| cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
+| all | | 63 | 50.6 min |
+
+The CI run of commit 1c29f06 took 13 min 25 s of wall time on the build machine's eight cores
+(`signoff run -j 8`, with a review's simulations sharing the machine); its simulations ran for
+70 minutes in all while sharing the cores. The longest single runs are the three sine runs, 5.3 to
+6.2 minutes each in that run. On two cores the same run is estimated
+at 26 to 35 minutes (the one-thread sum and the shared-core sum, each halved). Both are within the
+budget of 30 minutes on eight cores and 100 minutes on two. The earlier CI run of commit 4630800
+took 124 minutes on two simulations at once, with one whole run at 226 s.
