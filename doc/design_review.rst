@@ -10,8 +10,12 @@ columns give the test or run that covers it and its state today.
 Runs named here:
 
 - **CI 4630800**: `.ci/run` on a clean clone of commit 4630800, every bench at every corner.
-- **w2**: `signoff sim signoff/s2i_sh.toml whole --corner tt --samples 0` at commit cb49bfe.
-- **ct1**: `signoff sim signoff/s2i_sh.toml cmp_threshold --corner tt --samples 0` at commit cb49bfe.
+- **CI 1c29f06**: the same on commit 1c29f06, after the precision Io chain, the comparator rework
+  and the noise bench's held gates.
+- **ct2**: `signoff sim signoff/s2i_sh.toml cmp_threshold --corner C --samples 0`, and
+  `--corner slow_cold --at temp=85`, on the comparator of commit 3df7c29 (the same s2i_cmp as
+  CI 1c29f06); with `--samples 10` for mismatch.
+- **crossings 059ac64**: `make crossings` on commit 059ac64 (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -29,50 +33,58 @@ Runs named here:
      - blocking
      - every PMOS is pfet_01v8_lvt; the Y window counts the PMOS cascode's own Vsg
      - whole: the listed saturation margins and sat_margin_min_mv, every corner
-     - closed: least margin 131 mV at tt (w2)
+     - closed: least margin 105 / 80 / 31 mV at tt / slow_cold / fast_hot (CI 1c29f06)
    * - R2
      - the trimmed DC budget did not close with a comparator band of +-60 nA
      - blocking
      - comparator judged by its effective threshold at the decision; gain chain auto-zeroed in
        phase 1, TIA reset across phase 2's start, latch at p2's fall
-     - cmp_threshold and whole (dc_err_na), every corner
-     - closed at tt (+26/+25 nA, ct1); the slow corner is R10 and the revision's threshold work
+     - cmp_threshold (thr_na, path_na, trim_na) and whole (dc_err_na), every corner
+     - closed: threshold -3.2 / +10.4 / -9.1 nA at tt / slow_cold / fast_hot and -9.8 nA at ss
+       85 C (ct2); trimmed error 113 / 99.6 / 89.4 nA (CI 1c29f06)
    * - R3
      - X, Y and C had no current path in the non-overlap gaps
      - blocking
      - So on the /p1 line with Sdmp; out-dump on /p2; make-before-break drivers
      - whole: v_x_min, v_x_max, v_y_min, v_y_max, v_c_cal_end
-     - closed: X within 0.561-0.769 V, Y within 0.813-1.231 V, gaps included (w2)
+     - closed: X within 0.559-0.769 V and Y within 0.806-1.207 V at tt, gaps included; at
+       slow_cold X reaches 1.13 V once, 5.3 ns after power-up, before Mc's first sample
+       (CI 1c29f06)
    * - R4
      - iref pin capacitance and swing put charge on C
      - major
-     - iref through a common-gate NMOS holding the pin near the iin pin's level
-     - whole: v_iin_reset, v_iref_cal_p1, v_iref_cal_p2
-     - closed: iref pin 0.5945 V in a calibration phase 1 and 0.6006 V in its phase 2 (w2)
+     - iref through a common-gate NMOS; since the comparator rework its gate comes from its own
+       replica, which holds the pin 0.2 V below C rather than at the iin pin's level, so the
+       common gate stays saturated with C at the load's level
+     - whole: v_iref_cal_p1, v_iref_cal_p2; cmp_threshold with both Norton sources
+     - closed: the pin moves 7.8 / 0.3 / 13.0 mV between calibration phases at tt / slow_cold /
+       fast_hot (CI 1c29f06), and the threshold bench, which carries that swing, reads within
+       20 nA at every corner (ct2)
    * - R5
      - iref pin unfed in reset and after calibration
      - blocking
      - iref dump, a PMOS diode from vdd, on whenever iref is not at C
      - whole: v_iref_min, v_iref_reset, v_iref_after; sine: idd_ua
-     - closed: pin never below 0.5757 V (w2)
+     - closed: pin never below 0.437 / 0.461 / 0.384 V at tt / slow_cold / fast_hot (CI 1c29f06)
    * - R6
      - X in phase 2 moved from its phase-1b level by the cascode's Vgs and So's drop
      - major
      - So on the cascode's drain side; cascode gate from a replica of Mf and the cascode
      - whole: dx25_mv, dx50_mv, dx75_mv, track_err_na; sine: thd_dbc
-     - closed: X moves +28/-4/-23 mV at 25/50/75 uA, tracking 296 nA at tt (w2)
+     - closed: X moves +28/-4/-23 mV at 25/50/75 uA at tt; tracking 356 / 532 / 150 nA; THD
+       -67.8 / -56.3 / -69.5 dBc (CI 1c29f06)
    * - R7
      - held noise above the stretch row
      - minor
      - the estimate is made from .noise with its parts listed, and says so
      - noise: frozen_na, hold_na, out_rms_na
-     - stretch row missed, printed (see R11)
+     - stretch row missed, printed: 114 / 117 / 111 nA (CI 1c29f06; see R11)
    * - R8
      - the locked Monte Carlo and sine runs threatened CI's time
      - major
      - whole bench of 17 cycles; sine in reset
      - README: one-thread time of each bench and CI's wall time
-     - see R13
+     - closed with R13
    * - S1
      - the search decides each bit from one noisy sample, and the trim budget had no noise term
      - major
@@ -85,7 +97,7 @@ Runs named here:
      - blocking
      - s2i_cal is clocked by p1b's rising edge; the latch holds cmp from p2's fall until the next
      - whole: cal_cycles and dc_err_na
-     - closed: 8 cycles at every corner (CI 4630800)
+     - closed: 8 cycles at every corner (CI 1c29f06)
    * - S3
      - no bench holds the figures with the extracted core in the whole circuit, so layout coupling
        at gf could push the error out of the trim window unseen
@@ -105,24 +117,31 @@ Runs named here:
      - major
      - a budget line of its own; the threshold bench keeps both Norton sources
      - whole: dc_err_na at every corner; cmp_threshold with its Norton sources
-     - in work
+     - closed: the shunt reads 19-25 nA (shunt_na, ct2) and the trimmed row is met at every
+       corner and sample (CI 1c29f06); the path difference is within 20 nA at the three corners
+       but -33 nA at ss 85 C (signoff/pending: path_difference)
    * - R11
      - a frozen noise of 40 nA cannot be reached at 1.62 V: the fine loop's bandwidth fixes a
        thermal floor of 50 to 55 nA
      - minor
      - frozen part budgeted at its floor, hold part at most 25 nA
      - noise: frozen_na and hold_na at every corner
-     - in work
+     - open: frozen 79 / 80 / 78 nA, hold 83 / 85 / 78 nA (CI 1c29f06). Once the noise bench held
+       the memory gates at their sampled levels, the hold part gained the memories' own channel
+       noise in phase 2 (58 nA at tt), so 25 nA is out of reach as the cell stands
+       (signoff/pending: held_noise)
    * - R12
      - a strong-inversion reference diode puts the vbpo sinks in triode at slow_cold
      - major
      - the precision gate serves Io's chain alone; the vbpo follower and replica sinks keep their
        own moderate-inversion line
      - whole: saturation margins at slow_cold with the vbpo sinks listed
-     - in work
+     - closed: at slow_cold the vbpo sinks keep 86-97 mV, Io's chain at least 80 mV; Y's window
+       holds by 187 mV below and 117 mV above; vbpo never below 0.204 V (CI 1c29f06)
    * - R13
      - the CI-time budget started from the wrong base (226 s per whole run where CI ran)
      - major
      - budget in wall minutes from one-thread times measured where CI runs
      - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
-     - in work
+     - closed: one whole run 34 s at tt, 51 one-thread minutes in all, 13.4 minutes of wall time
+       on eight cores (CI 1c29f06)
