@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R8), the first circuit was reviewed
-against it (S1 to S3), and the revision after the first build was reviewed again (R9 to R13).
+against it (S1 to S3), the revision after the first build was reviewed again (R9 to R13), and the
+circuit of that revision (the precision Io chain and the reworked comparator) was reviewed by
+reading and scratch simulation (R14 to R16).
 Each review worked concrete cases through the design by reading. Every case below held for the
 design as it stood then. The fix is in the circuit, bench or logic named, and the last two
 columns give the test or run that covers it and its state today.
@@ -145,3 +147,33 @@ Runs named here:
      - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
      - closed: one whole run 34 s at tt, 51 one-thread minutes in all, 13.4 minutes of wall time
        on eight cores (CI 1c29f06)
+   * - R14
+     - the precision Io chain is self-biased: vbnci comes from vbpi and vbpi's sinks are cascoded
+       by vbnci, so after a supply ramp from zero it rests with no current (slow_cold: Io's unit
+       at 4-6 pA 20 ms after the ramp; in the whole IP the search ends at code 0 and the held
+       output is 50 uA low). Every bench started from an operating point and could not see it
+     - blocking
+     - a start-up device in s2i_bias pulls vbpi down while vbnci is low and turns off once it
+       rises; a start-up bench ramps the supply and the pin currents from zero
+     - startup: io_error_pct, t_start_us, every corner (project row bias_startup)
+     - in work
+   * - R15
+     - the trimmed error does not hold when supply or temperature move after the power-up trim:
+       the core part moves 340 nA with supply and 430 nA with temperature (ff, -40 C), so a part
+       trimmed at ff, 1.98 V, -40 C (code 14, -101 nA) reads -503 nA at 1.62 V and -408 nA at
+       85 C (scratch decks, code held, comparator off)
+     - major
+     - none in this revision: the locked rows trim and read at one corner, which the circuit
+       meets. A switch gate level derived from the bias rather than vdd, or recalibration on a
+       change of supply or temperature, would address it
+     - no bench yet
+     - open (signoff/pending: trim_drift)
+   * - R16
+     - the settling row has little margin left for extraction: 0.093 % at slow_cold against
+       0.1 %, and 0.101 % with Cx raised from 20 to 40 fF or 0.105 % with Cgc and Cgf at 10 fF
+       (scratch copies of the settle deck at slow_cold)
+     - major
+     - none yet: the drawn core's extraction decides; a faster fine loop at 75 uA and slow_cold
+       is the candidate
+     - settle and core_settling on the extracted core
+     - open (signoff/pending: core_settling waits for the drawn core)

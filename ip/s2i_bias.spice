@@ -94,6 +94,17 @@ XPCI vbnci vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd
 XNCI vbnci vbnci vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks' Vds 0.31 V at slow_cold, Vdsat 0.23
 XDNCI vss vbnci vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF
 
+* START-UP
+* vbnci comes from vbpi and vbpi's sinks are cascoded by vbnci, so the chain also rests with no
+* current. While vbnci is low, su is high and XSUS pulls vbpi down until XPCI lifts vbnci; then
+* XSUN holds su low and XSUS off.
+XSUP su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, under 1 uA
+XSUN su vbnci vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on above 0.5 V of vbnci
+XSUS vbpi su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt: off-state leakage into vbpi in pA
+* The trim DAC's 40 pF gate line rises with vdd on the ramp, and its 2.5 uA would take over 10 us to
+* bring it down; XSUD pulls it down with vbpi, and the DAC's diode lifts it back within a few 100 ns.
+XSUD ibdac su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100s of uA while su is high; pA into ibdac after
+
 * VBPI
 XPI0 pi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; Io unit, 8 at 40 uA, 1280 um2 against Io's 3040: 0.26 % at slow_cold
 XPI1 pi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -210,4 +221,5 @@ Cnrf nrf vss 3f ; est. wire
 Cni ni vss 5f ; est. wire
 Cpi pi vss 5f ; est. wire
 Cnd nd vss 3f ; est. wire
+Csu su vss 3f ; est. wire
 .ends

@@ -136,6 +136,25 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   slow_cold went to 0.114 %: vbpo recovers from the output cascode's coupling with a time constant
   of about 6 ns, and the follower gate takes tens of ns. Reverted to 0.2 pF each.
 
+- **No current after a supply ramp** (design review R14). The precision chain biases itself: vbnci
+  comes from vbpi, and vbpi's sinks and the ibias diode are cascoded by vbnci, so the chain also
+  rests with no current. Every bench started from an operating point and never left it; a ramp
+  from zero in a scratch deck of the review left Io's unit at 4-6 pA 20 ms after the ramp at
+  slow_cold, and the whole IP trimmed to code 0 with its output 50 uA low. A start-up device (XSUS,
+  driven while vbnci is low) now pulls vbpi down, and the startup bench ramps the supply and the
+  pin currents from zero at every corner.
+- **Trim DAC 4 uA low for over 5 us after a supply ramp.** With the chain started, a whole-IP ramp
+  deck still read the output 4-6 uA low 1 us after the ramp at tt and slow_cold. The DAC's gate line
+  (about 40 pF of L=20 units) rises with vdd during the ramp, which leaves the units off, and the
+  2.5 uA reference sink brings it down at about 0.2 V/us: at tt vbdac was still 1.05 V at 5.8 us
+  against 0.85 V in operation (scratch copy of the ramp deck at tt). A second start-up device
+  (XSUD) pulls the line's diode down while the chain starts, and the diode lifts it back. On the
+  startup bench the DAC's unit comes within 1 % at 12.0-14.1 us without XSUD and 7.8-8.5 us with
+  it, Io's unit at 1.9-2.2 us (`signoff sim signoff/s2i_sh.toml startup`, all three corners).
+  A ramp deck with the clocks running was first tried as the bench; at 2 us of simulation it took
+  4 minutes a corner and still saw the DAC settling, so the bench holds the clocks low and runs
+  30 us in 20 ns steps (6 s a corner).
+
 ## Comparator threshold (cmp_threshold on the whole IP)
 
 The threshold bench was rebuilt on the whole IP with both Norton sources before any fix, and on
