@@ -155,6 +155,14 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   4 minutes a corner and still saw the DAC settling, so the bench holds the clocks low and runs
   30 us in 20 ns steps (6 s a corner).
 
+- **Operating point lost with the start-up devices in.** With XSUS and XSUD added, the planted
+  settling fault (vbpc diode on one unit) failed its operating point at fast_hot (gmin and source
+  stepping and the transient start all failed), so the fault check saw a crash instead of a
+  missed row (CI run of commit 3b84539). The clean circuit converged at every corner. The same
+  deck converged without KLU, and with KLU once the start-up nodes were given their operating
+  level as a nodeset (0 V; scratch copies of the fault's run). The transient decks now carry that
+  nodeset.
+
 ## Comparator threshold (cmp_threshold on the whole IP)
 
 The threshold bench was rebuilt on the whole IP with both Norton sources before any fix, and on
