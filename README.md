@@ -34,7 +34,7 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | s2i_out | ip/s2i_out.spice | Io, NMOS and PMOS cascodes, So, output steering, out-dump |
 | s2i_dac | ip/s2i_dac.spice | 5-bit binary-weighted PMOS trim DAC, 31 repeated units (typed out by ip/gen_dac.py) |
 | s2i_cmp | ip/s2i_cmp.spice | transimpedance comparator (NMOS input at the next cell's level, current-source loads), auto-zeroed gain chain, latch, iref common gate on its own replica, iref dump, half LSB |
-| s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias: Io's precision chain in strong inversion, and a moderate-inversion line for vbpo and the other plain sinks |
+| s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias: Io's precision chain in strong inversion with its start-up devices, and a moderate-inversion line for vbpo and the other plain sinks |
 | s2i_drv | ip/s2i_drv.spice | phase drivers and gating, sky130_fd_sc_hd cells |
 | s2i_cal | rtl/s2i_cal.sv | trim search, clocked by p1b's rising edge |
 
@@ -52,6 +52,10 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | trim4..trim0 | in | trim code (from s2i_cal) |
 | cmp | out | 1: output above the reference (to s2i_cal) |
 
+After power-up, hold s2i_cal in reset for at least 10 us from the start of the supply ramp: Io's
+precision chain and the trim DAC's gate line settle within 8.5 us of a 1 us ramp (startup bench,
+row bias_startup). Calibration must not start on unsettled bias.
+
 | phase | high from (ns) | to (ns) | switches |
 |---|---|---|---|
 | p1 | 0.5 | 19.5 | Sin; Sdmp and So on its complement |
@@ -62,7 +66,7 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 ## Results
 
 All figures are on the schematic: no block is drawn or extracted yet. Each comes from the CI run
-of commit 1c29f06 (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff
+of commit 03db48f (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff
 run` on signoff/s2i_core.toml and signoff/s2i_sh.toml; reports in build/signoff/NAME/), unless a
 row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), fast_hot (ff,
 1.98 V, 85 C). The datasheet's table is build/signoff/s2i_sh/spec/table.md of that run.
@@ -70,19 +74,20 @@ row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
 | function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 356 nA | | | met |
-| function | at most 1000 nA | 356 nA | 532 nA | 150 nA | met |
+| function | at most 1000 nA | 356 nA | 532 nA | 169 nA | met |
 | dc_error_trimmed | at most 200 nA | 113 nA | 99.6 nA | 89.4 nA | met |
 | dc_error_untrimmed (stretch) | none | -141 nA | -193 nA | +63 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 147 nA (85 C); 40 samples 12-147 nA | | met |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 140 nA (-40 C); 40 samples 6-140 nA | | met |
 | calibration_cycles | at most 40 | 8 | 8 | 8 | met |
-| thd | at most -46 dBc | -67.8 dBc | -56.3 dBc | -69.5 dBc | met |
-| supply_current | at most 500 uA, tt | 393 uA | | | met |
-| settling | at most 0.1 % | 0.033 % | 0.093 % | 0.063 % | met |
+| thd | at most -46 dBc | -68.2 dBc | -56.3 dBc | -69.5 dBc | met |
+| supply_current | at most 500 uA, tt | 394 uA | | | met |
+| settling | at most 0.1 % | 0.033 % | 0.092 % | 0.063 % | met |
 | held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 111 nA | missed, printed |
 | comparator_stability | at least 45 deg | 86.6 deg | 74.3 deg | 88.7 deg | met |
 | dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 100 nA | | met |
-| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 97.7 nA | met |
-| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.033 % | 0.093 % | 0.063 % | met on the schematic; open until the core is drawn |
+| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 96.3 nA | met |
+| bias_startup (project row: start-up from a 1 us supply ramp) | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
+| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.033 % | 0.092 % | 0.063 % | met on the schematic; open until the core is drawn |
 | model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
@@ -94,10 +99,10 @@ less 100 uA. The trim window reaches untrimmed errors from -3.75 to +4.0 uA; its
 
 | | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
 |---|---|---|---|---|---|
-| core part | +1274 nA | +1396 nA | +1350 nA | mean +1390, sigma 84 nA | mean +1016, sigma 72 nA |
-| source part | -1415 nA | -1589 nA | -1287 nA | mean -1692, sigma 334 nA | mean -1514, sigma 250 nA |
-| untrimmed error | -141 nA | -193 nA | +63 nA | -1108 to +95 nA, sigma 346 nA | -1103 to -207 nA, sigma 260 nA |
-| trimmed error | 113 nA | 99.6 nA | 89.4 nA | 12 to 140 nA, mean 68 nA | 19 to 147 nA, mean 65 nA |
+| core part | +1274 nA | +1396 nA | +1350 nA | mean +1370, sigma 65 nA | mean +994, sigma 56 nA |
+| source part | -1415 nA | -1589 nA | -1287 nA | mean -1670, sigma 372 nA | mean -1507, sigma 272 nA |
+| untrimmed error | -141 nA | -193 nA | +63 nA | -1045 to +182 nA, sigma 377 nA | -1073 to -149 nA, sigma 275 nA |
+| trimmed error | 113 nA | 99.6 nA | 89.4 nA | 15 to 140 nA, mean 71 nA | 6 to 126 nA, mean 54 nA |
 
 The held noise is an estimate from .noise in two static phases (ngspice has no periodic noise
 analysis): the frozen part is the noise that Mf's gate holds when Sf opens, the hold part is the
@@ -112,7 +117,7 @@ output current noise in phase 2 up to the next cell's fine-sample noise bandwidt
 
 The stretch row is out of reach as the cell stands: at tt the memories' own channel noise in
 phase 2 is 58 nA of the hold part (Mf 42 nA, Mc 41 nA), Io 32 nA and J 27 nA, and the frozen part
-sits at the fine loop's thermal floor (design review R11). The sine test's SNDR is 62.5, 54.8 and
+sits at the fine loop's thermal floor (design review R11). The sine test's SNDR is 62.6, 54.8 and
 63.3 dB at tt, slow_cold and fast_hot.
 
 The comparator's effective threshold has no row; `signoff sim signoff/s2i_sh.toml cmp_threshold`
@@ -143,7 +148,8 @@ patch if missing. The Python packages (numpy, scipy, pytest) are installed into 
 ## Run times
 
 One-thread time of each bench at tt, measured by running the deck that signoff wrote (run.sp) on
-its own with ngspice on the CI machine, commit 1c29f06, with at most one other simulation running:
+its own with ngspice on the CI machine, commit 1c29f06 (startup: commit 3b84539), with at most one
+other simulation running:
 
 | bench | one run at tt | runs in one CI run | sum |
 |---|---|---|---|
@@ -151,14 +157,15 @@ its own with ngspice on the CI machine, commit 1c29f06, with at most one other s
 | sine | 334 s | 3 | 16.7 min |
 | settle | 49 s | 9 (3 corners in each configuration, 3 in the settling fault) | 7.4 min |
 | noise | 18 s | 3 | 0.9 min |
+| startup | 6 s | 3 | 0.3 min |
 | cmp_stab | 1.3 s | 3 | 0.1 min |
 | cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
-| all | | 63 | 50.6 min |
+| all | | 66 | 50.9 min |
 
-The CI run of commit 1c29f06 took 13 min 25 s of wall time on the build machine's eight cores
-(`signoff run -j 8`, with a review's simulations sharing the machine); its simulations ran for
-70 minutes in all while sharing the cores. The longest single runs are the three sine runs, 5.3 to
-6.2 minutes each in that run. On two cores the same run is estimated
-at 26 to 35 minutes (the one-thread sum and the shared-core sum, each halved). Both are within the
-budget of 30 minutes on eight cores and 100 minutes on two. The earlier CI run of commit 4630800
-took 124 minutes on two simulations at once, with one whole run at 226 s.
+The CI run of commit 03db48f took 12 min 37 s of wall time on the build machine's eight cores
+(`signoff run -j 8`); its simulations ran for 65 minutes in all while sharing the cores. The
+longest single runs are the three sine runs, 5.5 minutes each on average in that run. On two
+cores the same run is estimated at 26 to 33 minutes (the one-thread sum and the shared-core sum,
+each halved). Both are within the budget of 30 minutes on eight cores and 100 minutes on two. The
+earlier CI run of commit 4630800 took 124 minutes on two simulations at once, with one whole run
+at 226 s.
