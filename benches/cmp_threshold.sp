@@ -64,9 +64,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * at fast_hot against a run with a 0.05 ns step ceiling.
 .option klu method=gear
 
-* Start-up node of each bias chain: near 0 V in operation. The hint keeps the operating-point
-* search away from the chain's resting state, where it failed once at fast_hot.
-.nodeset v(xdut.xbias.su)=0 v(xload.xbias.su)=0
+.include bias_hint.spice
 
 .control
 save v(cmp) v(vdd) v(iref) v(iout) v(xdut.c) i(vmout) @m.xdut.xout.xscal.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -62,9 +62,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .option klu
 .tran 0.2n 360n 0 0.5n
 
-* Start-up node of each bias chain: near 0 V in operation. The hint keeps the operating-point
-* search away from the chain's resting state, where it failed once at fast_hot.
-.nodeset v(xdut.xbias.su)=0 v(xload.xbias.su)=0
+.include bias_hint.spice
 
 * END OF PHASE AGAINST FINAL VALUE, BOTH DIRECTIONS
 * The end of the phase is when the next cell's fine switch would open, 38.9 ns into the cycle.

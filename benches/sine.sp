@@ -47,9 +47,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .option reltol=1e-3 klu
 .tran 0.2n 5.2u 0 0.5n
 
-* Start-up node of each bias chain: near 0 V in operation. The hint keeps the operating-point
-* search away from the chain's resting state, where it failed once at fast_hot.
-.nodeset v(xdut.xbias.su)=0 v(xload.xbias.su)=0
+.include bias_hint.spice
 
 * HELD SAMPLES
 * One sample a cycle, the mean over 34.5-38.5 ns of phase 2 (the next cell's fine switch opens at

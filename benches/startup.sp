@@ -80,9 +80,18 @@ if t_dac_us > t_io_us
 end
 echo "t_io_us = $&t_io_us"
 echo "t_dac_us = $&t_dac_us"
-echo "t_start_us = $&t_start_us"
 echo "io_end_pct = $&io_end_pct"
 echo "dac_end_pct = $&dac_end_pct"
+* The last crossing is only a start-up time if both units end within 1 %.
+if io_end_pct >= 1
+  echo "startup: Io's unit is not within 1 % at 30 us"
+  quit 1
+end
+if dac_end_pct >= 1
+  echo "startup: the DAC's unit is not within 1 % at 30 us"
+  quit 1
+end
+echo "t_start_us = $&t_start_us"
 quit
 .endc
 .end

@@ -53,9 +53,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .option reltol=1e-3 klu
 .tran 0.2n 680n 0 0.5n
 
-* Start-up node of each bias chain: near 0 V in operation. The hint keeps the operating-point
-* search away from the chain's resting state, where it failed once at fast_hot.
-.nodeset v(xdut.xbias.su)=0 v(xload.xbias.su)=0
+.include bias_hint.spice
 
 * UNTRIMMED: CODE 16, CYCLE 3
 * Split at Y: the core part is the 50 uA input less the current the cell sinks through the NMOS

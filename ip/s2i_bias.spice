@@ -101,9 +101,9 @@ XDNCI vss vbnci vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=1
 XSUP su vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, under 1 uA
 XSUN su vbnci vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on above 0.5 V of vbnci
 XSUS vbpi su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt: off-state leakage into vbpi in pA
-* The trim DAC's 40 pF gate line rises with vdd on the ramp, and its 2.5 uA would take over 10 us to
-* bring it down; XSUD pulls it down with vbpi, and the DAC's diode lifts it back within a few 100 ns.
-XSUD ibdac su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100s of uA while su is high; pA into ibdac after
+* The trim DAC's 40 pF gate line rises with vdd on the ramp, and its 2.5 uA takes 12-14 us to bring
+* it down; XSUD pulls it down with vbpi, and the DAC's diode lifts it back to within 1 % by 8.5 us.
+XSUD ibdac su vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls the 40 pF line down within the chain's start; standard Vt: pA into ibdac after
 
 * VBPI
 XPI0 pi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; Io unit, 8 at 40 uA, 1280 um2 against Io's 3040: 0.26 % at slow_cold

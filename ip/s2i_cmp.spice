@@ -86,7 +86,7 @@ XZ2D g2 az_n g2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * BIAS
 * the ibcmp sink stays on in power-down, into a twin of the bias diode: switching
-* it would move the shared ibias gate and, through vbp, Io by ~0.7 uA for 100 ns.
+* it would kick the moderate-inversion line (vbnm) that also sets vbpc and vbpo.
 * The switches are NMOS: a PMOS switch at the diode's level passed 2.5 uA at slow_cold.
 XBD vbg vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA from ibcmp
 XBS vbg cal_en ibcmp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; passes ibcmp to the diode when enabled
