@@ -1,5 +1,7 @@
 NGSPICE ?= ngspice
 PYTHON  ?= python3
+# a Python with KLayout's module, for the layout script
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD   := build
 VENV    := .venv
 CONFIG  := signoff/s2i_sh.toml
@@ -10,9 +12,9 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim lint venv pytest sim test crossings clean
+.PHONY: all cosim layout lint venv pytest sim test crossings clean
 
-all: cosim
+all: cosim layout
 
 # SAR FOR D_COSIM
 cosim: $(BUILD)/s2i_cal_cosim.so
@@ -26,6 +28,13 @@ $(BUILD)/s2i_cal_cosim.so: $(COSIM_SOURCES)
 	cp rtl/s2i_cal.sv $(BUILD)/s2i_cal.v
 	cd $(BUILD) && $(NGSPICE) vlnggen s2i_cal_cosim.v s2i_cal.v < /dev/null
 	test -f $@
+
+# DRAWN CORE
+# The GDS is built from its script and never committed.
+layout: $(BUILD)/layout/s2i_core.gds
+
+$(BUILD)/layout/s2i_core.gds: layout/s2i_core.py
+	$(PYTHON_EXE) layout/s2i_core.py $@
 
 lint:
 	verilator --lint-only -Wall rtl/s2i_cal.sv
@@ -45,14 +54,14 @@ pytest: venv
 
 # WHOLE BENCH AT TYPICAL
 # The nominal run only: the bench's Monte Carlo rows would add 40 samples.
-sim: cosim venv
+sim: cosim layout venv
 	signoff sim $(CONFIG) whole --corner tt --samples 0
 
 # CI
 # Every configuration in signoff/ is signed off, one simulation a core; a failed configuration
 # does not stop the next one, but fails the target.
 JOBS ?= $(shell nproc)
-test: venv cosim lint pytest
+test: venv cosim layout lint pytest
 	status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config =="; \
 	  signoff run $$config -j $(JOBS) || status=1; \
@@ -62,7 +71,7 @@ test: venv cosim lint pytest
 # Each block's shortest bench once at every corner of crossings/crossings.toml; logs go to
 # build/crossings/, and doc/crossings.md records the results of a run, failures too.
 CROSSING_BENCHES := cmp_stab cmp_threshold noise settle whole
-crossings: cosim venv
+crossings: cosim layout venv
 	mkdir -p $(BUILD)/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench --samples 0 -j $(JOBS) \

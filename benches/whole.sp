@@ -107,9 +107,12 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * either type. The list goes to the log; the figure is the least.
 * Y's window: y_low_mv is Y less X, the NMOS cascode's Vdsat and 0.1 V; y_high_mv is vdd less the
 * Vdsat of Io and of its cascode, 0.1 V and Y. Both must stay positive, and vbpo at least 0.2 V.
+* The core (J, its cascode and the memories) is simulated as extracted from its layout, whose
+* devices are renumbered, so it is not in the lists: its margins were read on the schematic
+* (design review R1, R12), and X's level is printed at each held sample (x25_p2, x75_p2).
 .control
-set pdevs = ( xcore.xj0 xcore.xjc0 xout.xio0 xout.xioc0 xout.xpc xbias.xpi0 xbias.xpic0 )
-set ndevs = ( xcore.xmc0 xcore.xmf0 xout.xnc0 xbias.xmr0 xbias.xmrc0 xbias.xmi0 xbias.xmic0 xbias.xmd0 xbias.xmdc0 xbias.xmsof0 xbias.xmsor0 )
+set pdevs = ( xout.xio0 xout.xioc0 xout.xpc xbias.xpi0 xbias.xpic0 )
+set ndevs = ( xout.xnc0 xbias.xmr0 xbias.xmrc0 xbias.xmi0 xbias.xmic0 xbias.xmd0 xbias.xmdc0 xbias.xmsof0 xbias.xmsor0 )
 set ncasc = ( xnc0 xnc1 xnc2 xnc3 xnc4 )
 save i(vmout) i(vmin) v(cal_done) v(iin) v(iref) v(xdut.x) v(xdut.y) v(xdut.c) v(vdd) v(xdut.vbpo)
 foreach dev $ncasc

@@ -41,10 +41,10 @@ XSIN iin s_in x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16
 XSDMP iin s_dmp dmp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as Sin
 
 * IN-DUMP
-XMD dmp dmp vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; coarse memory size, sits at x level
+XMD0 dmp dmp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; five memory units: sits at x level at every corner
+XMD1 dmp dmp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMD2 dmp dmp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMD3 dmp dmp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMD4 dmp dmp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
-Cx x vss 20f ; est. wire
-Cgc gc vss 3f ; est. wire
-Cgf gf vss 3f ; est. wire
-Ciin iin vss 10f ; est. wire
 .ends

@@ -224,3 +224,31 @@ with C 229 / 58 / 143 / 392 mV above the next cell's input pin
   calibration path (output into C, comparator) and the held path to iout part by about 400 nA when
   hot at 1.62 V. Not fixed yet: the corner part of the untrimmed error and the hot offset between
   the two paths are the next work; the row stays on signoff/pending.
+
+## Drawn core (layout/s2i_core.py)
+
+Runs here are `signoff sim signoff/s2i_sh.toml whole --corner C --samples 0` (and settle through
+signoff/s2i_core.toml) with the extracted core, on the states of the layout script named; the
+schematic figures are the same runs with `--schematic` (the schematic without its estimated wire
+loads). The first two states were not committed; the third is commit 5e0f1b8's script.
+
+- **x coupled into the held gates.** The first cut ran x's drain columns in li and met1 over the
+  whole width of the memory row, beside every gate finger, and brought x down from the source row
+  in three met2 lines across gc's strap. Extraction gave 3.9 fF from x to gc and 3.1 fF to gf, and
+  the function error rose from 510 nA (schematic) to 834 nA at slow_cold, 532 nA at tt and 348 nA
+  at fast_hot; with those two capacitors deleted from a copy of the extracted netlist it read
+  512 nA at slow_cold (scratch copy of the slow_cold run). Each held gate moves by the coupling's
+  share of its 0.6 pF when x swings between the phases. x's drain columns are now contacted only
+  under the x bus, met1 of every column only under its own bus, and x comes down past the end of
+  gc's strap: 1.65 fF to gc, 1.42 fF to gf, x's wiring 17.6 fF instead of 36 fF. slow_cold then
+  read 802 nA.
+- **The dump node coupled into gf.** At fast_hot the trimmed error read 199 nA (limit 200). A
+  cycle-by-cycle reading of the held output (scratch copy of the fast_hot deck) showed a 50 nA step
+  in the cycle where the input changes during the hold: the in-dump node swings 78 mV there, and
+  MD's gate strap ran 1.8 um from gf's over 20 um (0.76 fF). MD's strap now lies below its row and
+  a vss met1 shield fed by MD's sources runs between the dump row and gf (0.18 fF). The function
+  error went to 332 / 611 / 241 nA and the trimmed error to 122 / 145 / 62 nA at tt / slow_cold /
+  fast_hot, and settling at slow_cold to 0.078 % (0.092 % on the schematic with estimated loads).
+- **Probes of the core's devices.** whole read saturation margins through device names
+  (@m.xdut.xcore.xj0...), which extraction renumbers: every measure failed. The core's devices
+  left the lists; their margins stand from the schematic runs, and x's level is printed.
