@@ -230,7 +230,7 @@ with C 229 / 58 / 143 / 392 mV above the next cell's input pin
 Runs here are `signoff sim signoff/s2i_sh.toml whole --corner C --samples 0` (and settle through
 signoff/s2i_core.toml) with the extracted core, on the states of the layout script named; the
 schematic figures are the same runs with `--schematic` (the schematic without its estimated wire
-loads). The first two states were not committed; the third is commit 5e0f1b8's script.
+loads). The first two states were not committed; the third is the script of commit 405ea59.
 
 - **x coupled into the held gates.** The first cut ran x's drain columns in li and met1 over the
   whole width of the memory row, beside every gate finger, and brought x down from the source row
