@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim layout lint venv pytest sim test crossings clean
+.PHONY: all cosim layout picture lint venv pytest sim test crossings clean
 
 all: cosim layout
 
@@ -35,6 +35,10 @@ layout: $(BUILD)/layout/s2i_core.gds
 
 $(BUILD)/layout/s2i_core.gds: layout/s2i_core.py
 	$(PYTHON_EXE) layout/s2i_core.py $@
+
+# the README's picture of the drawn core (committed; remade by hand after a layout change)
+picture: $(BUILD)/layout/s2i_core.gds
+	$(PYTHON_EXE) layout/plot_core.py $< doc/s2i_core_layout.png
 
 lint:
 	verilator --lint-only -Wall rtl/s2i_cal.sv
