@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R8), the first circuit was reviewed
 against it (S1 to S3), the revision after the first build was reviewed again (R9 to R13), and the
 circuit of that revision (the precision Io chain and the reworked comparator) was reviewed by
-reading and scratch simulation (R14 to R16).
+reading and scratch simulation (R14 to R16), and so was the drawn core (R17 and R18).
 Each review worked concrete cases through the design by reading. Every case below held for the
 design as it stood then. The fix is in the circuit, bench or logic named, and the last two
 columns give the test or run that covers it and its state today.
@@ -105,8 +105,10 @@ Runs named here:
        at gf could push the error out of the trim window unseen
      - major
      - whole (with its Monte Carlo), sine, settle, noise and cmp_stab run with the extracted core
-     - extracted runs, once the core is drawn
-     - open: the core is not drawn yet (signoff/pending: drawn_core, extracted_benches)
+     - every row of signoff/s2i_sh.toml on the extracted core (layout key, parasitics "c")
+     - closed: see CI 405ea59+ below; the first cut of the layout coupled x into gc and gf
+       (3.9 / 3.1 fF) and the dump node into gf (0.76 fF) and raised the function error to
+       834 nA at slow_cold; the drawn core now reads within the rows (doc/failures.md)
    * - R9
      - no single-shot or majority-of-five search reaches one power-up in a thousand at 83 to
        120 nA of noise per trial
@@ -176,7 +178,30 @@ Runs named here:
        0.1 %, and 0.101 % with Cx raised from 20 to 40 fF or 0.105 % with Cgc and Cgf at 10 fF
        (scratch copies of the settle deck at slow_cold)
      - major
-     - none yet: the drawn core's extraction decides; a faster fine loop at 75 uA and slow_cold
-       is the candidate
-     - settle and core_settling on the extracted core
-     - open (signoff/pending: core_settling waits for the drawn core)
+     - the drawn core keeps x's wiring at 17.6 fF (drain columns contacted under the x bus
+       only); no change to the fine loop was needed
+     - settle and core_settling on the extracted core, every corner
+     - closed: 0.078 % at slow_cold on the extracted core (settle through signoff/s2i_core.toml,
+       commit 405ea59)
+   * - R17
+     - whole reads the untrimmed error at cycle 3, in reset, before the memories have converged
+       from the operating point: at fast_hot gc still moves 1.2 mV a cycle there, and the code-16
+       output read 300 nA below its level after calibration on the first cut of the drawn core
+       and 30-55 nA below it on the schematic (scratch cycle-by-cycle copies of the fast_hot
+       deck)
+     - minor
+     - none yet: the figure is the printed stretch row and the split of the untrimmed error; the
+       trimmed rows read after calibration. Holding reset two cycles longer would add 80 ns to
+       each of whole's 680 ns runs
+     - whole: dc_err_untrimmed_na
+     - open (signoff/pending: untrimmed_reading)
+   * - R18
+     - x's drain columns are contacted only under the x bus, so up to 0.8 kohm (n+) and 2.1 kohm
+       (p+) of diffusion sit in series with the drains, which capacitance-only extraction leaves
+       out
+     - minor
+     - none needed: the drop is a few mV at the drains' currents and the same in every phase
+     - a scratch configuration with parasitics "rc" (Magic's resistance extraction, which puts
+       228 ohm at a memory drain), whole at slow_cold
+     - closed: function 635 nA against 611 nA with "c", trimmed 111 nA against 145 nA, untrimmed
+       -213 nA against -168 nA (commit 405ea59's layout)
