@@ -18,6 +18,7 @@ Runs named here:
   `--corner slow_cold --at temp=85`, on the comparator of commit 3df7c29 (the same s2i_cmp as
   CI 1c29f06); with `--samples 10` for mismatch.
 - **crossings 059ac64**: `make crossings` on commit 059ac64 (doc/crossings.md).
+- **CI 89ab2e8**: `.ci/run` on a clean clone of commit 89ab2e8, every bench on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +107,11 @@ Runs named here:
      - major
      - whole (with its Monte Carlo), sine, settle, noise and cmp_stab run with the extracted core
      - every row of signoff/s2i_sh.toml on the extracted core (layout key, parasitics "c")
-     - closed: see CI 405ea59+ below; the first cut of the layout coupled x into gc and gf
-       (3.9 / 3.1 fF) and the dump node into gf (0.76 fF) and raised the function error to
-       834 nA at slow_cold; the drawn core now reads within the rows (doc/failures.md)
+     - closed: every row met before holds on the extracted core (CI 89ab2e8): untrimmed -175 /
+       -168 / +19 nA at tt / slow_cold / fast_hot, inside the window; trimmed 122 / 145 / 62 nA;
+       Monte Carlo 3-195 nA. The first cut of the layout coupled x into gc and gf (3.9 / 3.1 fF)
+       and the dump node into gf (0.76 fF) and raised the function error to 834 nA at slow_cold;
+       the drawn core reads 611 nA there (doc/failures.md)
    * - R9
      - no single-shot or majority-of-five search reaches one power-up in a thousand at 83 to
        120 nA of noise per trial
@@ -179,10 +182,12 @@ Runs named here:
        (scratch copies of the settle deck at slow_cold)
      - major
      - the drawn core keeps x's wiring at 17.6 fF (drain columns contacted under the x bus
-       only); no change to the fine loop was needed
-     - settle and core_settling on the extracted core, every corner
-     - closed: 0.078 % at slow_cold on the extracted core (settle through signoff/s2i_core.toml,
-       commit 405ea59)
+       only); no change to the fine loop yet
+     - settle and core_settling on the extracted core, every corner, both at reltol 1e-4
+     - open, met with 1 % margin: 0.099 % at slow_cold (CI 89ab2e8, s2i_sh). Scratch copies of
+       that run with wiring capacitors deleted from the extracted netlist read 0.048 % with none,
+       0.073 % without gc's and gf's 24 fF to vss (their straps), 0.095 % without x's; the held
+       gates' wiring load is the lever, or the faster fine loop
    * - R17
      - whole reads the untrimmed error at cycle 3, in reset, before the memories have converged
        from the operating point: at fast_hot gc still moves 1.2 mV a cycle there, and the code-16

@@ -30,7 +30,7 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | block | file | what it holds |
 |---|---|---|
 | s2i_sh | ip/s2i_sh.spice | top level, instances only |
-| s2i_core | ip/s2i_core.spice | J, Mc, Mf, Sc, Sf, Sr, Sin, Sdmp, in-dump |
+| s2i_core | ip/s2i_core.spice, layout/s2i_core.py | J, Mc, Mf, Sc, Sf, Sr, Sin, Sdmp, in-dump; the drawn block |
 | s2i_out | ip/s2i_out.spice | Io, NMOS and PMOS cascodes, So, output steering, out-dump |
 | s2i_dac | ip/s2i_dac.spice | 5-bit binary-weighted PMOS trim DAC, 31 repeated units (typed out by ip/gen_dac.py) |
 | s2i_cmp | ip/s2i_cmp.spice | transimpedance comparator (NMOS input at the next cell's level, current-source loads), auto-zeroed gain chain, latch, iref common gate on its own replica, iref dump, half LSB |
@@ -65,32 +65,47 @@ row bias_startup). Calibration must not start on unsettled bias.
 
 ## Results
 
-All figures are on the schematic: no block is drawn or extracted yet. Each comes from the CI run
-of commit 03db48f (`.ci/run` on a clean clone with an empty HOME, which runs `make test`: `signoff
-run` on signoff/s2i_core.toml and signoff/s2i_sh.toml; reports in build/signoff/NAME/), unless a
-row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), fast_hot (ff,
-1.98 V, 85 C). The datasheet's table is build/signoff/s2i_sh/spec/table.md of that run.
+Every figure below is on the extracted core: s2i_core is drawn by layout/s2i_core.py and cleared
+by DRC (KLayout and Magic) and LVS (netgen); each bench simulates its capacitance-only extraction,
+with the other blocks as schematics carrying their estimated wire loads. Each figure comes from the
+CI run of commit 89ab2e8 (`.ci/run` on a clean clone with an empty HOME, which runs `make test`:
+`signoff run` on signoff/s2i_core.toml and signoff/s2i_sh.toml; reports in build/signoff/NAME/),
+unless a row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
+fast_hot (ff, 1.98 V, 85 C). The datasheet's table is build/signoff/s2i_sh/spec/table.md of that
+run (signoff labels the rows "on the schematic" because five of the six blocks are not drawn).
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 356 nA | | | met |
-| function | at most 1000 nA | 356 nA | 532 nA | 169 nA | met |
-| dc_error_trimmed | at most 200 nA | 113 nA | 99.6 nA | 89.4 nA | met |
-| dc_error_untrimmed (stretch) | none | -141 nA | -193 nA | +63 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 140 nA (-40 C); 40 samples 6-140 nA | | met |
+| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 332 nA | | | met |
+| function | at most 1000 nA | 332 nA | 611 nA | 241 nA | met |
+| dc_error_trimmed | at most 200 nA | 122 nA | 145 nA | 61.9 nA | met |
+| dc_error_untrimmed (stretch) | none | -175 nA | -168 nA | +19 nA | printed |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 195 nA (-40 C); 40 samples 3-195 nA | | met |
 | calibration_cycles | at most 40 | 8 | 8 | 8 | met |
-| thd | at most -46 dBc | -68.2 dBc | -56.3 dBc | -69.5 dBc | met |
+| thd | at most -46 dBc | -65.2 dBc | -55.2 dBc | -67.7 dBc | met |
 | supply_current | at most 500 uA, tt | 394 uA | | | met |
-| settling | at most 0.1 % | 0.033 % | 0.092 % | 0.063 % | met |
-| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 111 nA | missed, printed |
+| settling | at most 0.1 % | 0.024 % | 0.099 % | 0.055 % | met, 1 % margin at slow_cold (design review R16) |
+| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 113 nA | missed, printed |
 | comparator_stability | at least 45 deg | 86.6 deg | 74.3 deg | 88.7 deg | met |
-| dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 100 nA | | met |
-| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 96.3 nA | met |
+| dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 87.5 nA | | met |
+| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 91.1 nA | met |
 | bias_startup (project row: start-up from a 1 us supply ramp) | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
-| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.033 % | 0.092 % | 0.063 % | met on the schematic; open until the core is drawn |
+| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.019 % | 0.078 % | 0.083 % | met; that configuration ran at ngspice's default reltol in this run, and now runs at 1e-4 as the main one (0.099 % at slow_cold there) |
+| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; area 2100 um2 (56.3 x 37.3 um) |
 | model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
+
+![s2i_core as drawn](doc/s2i_core_layout.png)
+
+The drawn core (doc/s2i_core_layout.png, made by `make picture`): the n-well with the source row
+(ten J units and their cascodes, symmetric about the centre, a shorted dummy at each end) inside
+its ntap ring at the top; below, inside the ptap guard ring, the memory row (five coarse and five
+fine units interdigitated ABBAABBAAB with shorted dummies, gc's strap above it and gf's below), Sc
+and Sr on the left, Sf on the right, and the input switches with the five-unit in-dump at the
+bottom behind a vss shield. Extraction gives x 17.6 fF of wiring (1.65 fF of it to gc, 1.42 fF to
+gf) and the core 163 fF of wiring in all. How the layout got there is in doc/failures.md (drawn
+core).
 
 The untrimmed error in two parts (whole, at code 16 in reset): the core part is the 50 uA input
 less the current the cell sinks through the NMOS cascode, and the source part is Io + Idac(16)
@@ -99,10 +114,13 @@ less 100 uA. The trim window reaches untrimmed errors from -3.75 to +4.0 uA; its
 
 | | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
 |---|---|---|---|---|---|
-| core part | +1274 nA | +1396 nA | +1350 nA | mean +1370, sigma 65 nA | mean +994, sigma 56 nA |
-| source part | -1415 nA | -1589 nA | -1287 nA | mean -1670, sigma 372 nA | mean -1507, sigma 272 nA |
-| untrimmed error | -141 nA | -193 nA | +63 nA | -1045 to +182 nA, sigma 377 nA | -1073 to -149 nA, sigma 275 nA |
-| trimmed error | 113 nA | 99.6 nA | 89.4 nA | 15 to 140 nA, mean 71 nA | 6 to 126 nA, mean 54 nA |
+| core part | +1239 nA | +1418 nA | +1303 nA | mean +1391, sigma 66 nA | mean +982, sigma 57 nA |
+| source part | -1414 nA | -1586 nA | -1284 nA | mean -1686, sigma 352 nA | mean -1509, sigma 253 nA |
+| untrimmed error | -175 nA | -168 nA | +19 nA | -1017 to +162 nA, sigma 354 nA | -1068 to -151 nA, sigma 257 nA |
+| trimmed error | 122 nA | 145 nA | 61.9 nA | 8 to 195 nA, mean 67 nA | 3 to 155 nA, mean 51 nA |
+
+The untrimmed figures are read in reset at cycle 3, before the memories have fully converged from
+the operating point (design review R17; signoff/pending: untrimmed_reading).
 
 The held noise is an estimate from .noise in two static phases (ngspice has no periodic noise
 analysis): the frozen part is the noise that Mf's gate holds when Sf opens, the hold part is the
@@ -110,15 +128,16 @@ output current noise in phase 2 up to the next cell's fine-sample noise bandwidt
 
 | noise | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| frozen part | 79.0 nA | 79.7 nA | 78.5 nA |
-| hold part | 82.6 nA | 85.2 nA | 78.2 nA |
-| total | 114 nA | 117 nA | 111 nA |
-| noise bandwidth | 161 MHz | 217 MHz | 140 MHz |
+| frozen part | 79.2 nA | 79.7 nA | 78.7 nA |
+| hold part | 82.4 nA | 85.1 nA | 81.6 nA |
+| total | 114 nA | 117 nA | 113 nA |
+| noise bandwidth | 166 MHz | 221 MHz | 144 MHz |
 
 The stretch row is out of reach as the cell stands: at tt the memories' own channel noise in
 phase 2 is 58 nA of the hold part (Mf 42 nA, Mc 41 nA), Io 32 nA and J 27 nA, and the frozen part
-sits at the fine loop's thermal floor (design review R11). The sine test's SNDR is 62.6, 54.8 and
-63.3 dB at tt, slow_cold and fast_hot.
+sits at the fine loop's thermal floor (design review R11); those parts were read on the schematic
+core of commit 9fea75d. The sine test's SNDR is 60.7, 53.8 and 61.8 dB at tt, slow_cold and
+fast_hot.
 
 The comparator's effective threshold has no row; `signoff sim signoff/s2i_sh.toml cmp_threshold`
 runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. At commit
@@ -131,8 +150,10 @@ doc/design_review.rst. signoff/pending holds every open item; CI prints it.
 ## Commands
 
 ```
+make layout     # build/layout/s2i_core.gds from layout/s2i_core.py (never committed)
+make picture    # doc/s2i_core_layout.png from that GDS
 make sim        # the whole bench once at the typical corner (no Monte Carlo samples)
-make test       # venv, d_cosim build, lint, pytest, then signoff run of every configuration in signoff/
+make test       # venv, d_cosim build, layout, lint, pytest, then signoff run of every configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of crossings/crossings.toml, outside CI
 ```
 
@@ -140,32 +161,34 @@ make crossings  # each block's shortest bench at the crossings of crossings/cros
 every bench at the corners and holds each figure to the specification's locked limits
 (signoff/s2i_sh.limits.toml and signoff/s2i_core.limits.toml, exact copies of the lock). Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on
-signoff/pending, which CI prints first. It also needs ngspice 45, Verilator, Yosys, Icarus Verilog
-and the SKY130 kit, which are on the build machine; .ci/run checks for each and installs make and
-patch if missing. The Python packages (numpy, scipy, pytest) are installed into .venv by
+signoff/pending, which CI prints first. It also needs ngspice 45, Verilator, Yosys, Icarus Verilog,
+Magic, netgen, a Python with KLayout's module (PYTHON_EXE, by default /opt/eda/bin/python3) and the
+SKY130 kit, which are on the build machine; .ci/run checks for each and installs make and patch if
+missing. The Python packages (numpy, scipy, pytest) are installed into .venv by
 `make venv`. `make test` runs as many simulations at once as `nproc` reports (JOBS).
 
 ## Run times
 
 One-thread time of each bench at tt, measured by running the deck that signoff wrote (run.sp) on
-its own with ngspice on the CI machine, commit 1c29f06 (startup: commit 3b84539), with at most one
-other simulation running:
+its own with ngspice on the CI machine, with at most two other simulations running: whole, sine
+and settle on the extracted core of commit 405ea59 (whole went from 34 s on the schematic to 51 s
+with the extracted core's coupling capacitors), noise, startup and cmp_stab on commit 1c29f06
+(startup: 3b84539):
 
 | bench | one run at tt | runs in one CI run | sum |
 |---|---|---|---|
-| whole | 34 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 25.5 min |
-| sine | 334 s | 3 | 16.7 min |
-| settle | 49 s | 9 (3 corners in each configuration, 3 in the settling fault) | 7.4 min |
+| whole | 51 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 38.0 min |
+| sine | 333 s | 3 | 16.7 min |
+| settle | 48 s | 9 (3 corners in each configuration, 3 in the settling fault) | 7.2 min |
 | noise | 18 s | 3 | 0.9 min |
 | startup | 6 s | 3 | 0.3 min |
 | cmp_stab | 1.3 s | 3 | 0.1 min |
 | cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
-| all | | 66 | 50.9 min |
+| DRC, LVS, extraction, layout fault | 10 s | 1 | 0.2 min |
+| all | | 67 | 63.4 min |
 
-The CI run of commit 03db48f took 12 min 37 s of wall time on the build machine's eight cores
-(`signoff run -j 8`); its simulations ran for 65 minutes in all while sharing the cores. The
-longest single runs are the three sine runs, 5.5 minutes each on average in that run. On two
-cores the same run is estimated at 26 to 33 minutes (the one-thread sum and the shared-core sum,
-each halved). Both are within the budget of 30 minutes on eight cores and 100 minutes on two. The
-earlier CI run of commit 4630800 took 124 minutes on two simulations at once, with one whole run
-at 226 s.
+The CI run of commit 89ab2e8 took 14 min 4 s of wall time on the build machine's eight cores
+(`signoff run -j 8`). The longest single runs are the three sine runs. On two cores the same run
+is estimated at 32 minutes (the one-thread sum halved). Both are within the budget of 30 minutes
+on eight cores and 100 minutes on two. The earlier CI run of commit 4630800 took 124 minutes on
+two simulations at once, with one whole run at 226 s.

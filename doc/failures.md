@@ -248,7 +248,13 @@ loads). The first two states were not committed; the third is the script of comm
   MD's gate strap ran 1.8 um from gf's over 20 um (0.76 fF). MD's strap now lies below its row and
   a vss met1 shield fed by MD's sources runs between the dump row and gf (0.18 fF). The function
   error went to 332 / 611 / 241 nA and the trimmed error to 122 / 145 / 62 nA at tt / slow_cold /
-  fast_hot, and settling at slow_cold to 0.078 % (0.092 % on the schematic with estimated loads).
+  fast_hot (the same in CI 89ab2e8).
 - **Probes of the core's devices.** whole read saturation margins through device names
   (@m.xdut.xcore.xj0...), which extraction renumbers: every measure failed. The core's devices
   left the lists; their margins stand from the schematic runs, and x's level is printed.
+- **The core's configuration ran at another accuracy.** signoff/s2i_core.toml had no [spice]
+  options, so its settle runs used ngspice's default reltol while signoff/s2i_sh.toml runs at
+  1e-4: core_settling read 0.078 % at slow_cold and the main settling row 0.099 % on the same
+  extracted core (CI 89ab2e8). The core's configuration now sets reltol=1e-4 too. Its margin at
+  slow_cold is 1 % (design review R16): scratch copies of that run read 0.073 % with gc's and gf's
+  24 fF of strap capacitance to vss deleted from the extracted netlist.
