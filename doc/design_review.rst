@@ -184,10 +184,12 @@ Runs named here:
      - the drawn core keeps x's wiring at 17.6 fF (drain columns contacted under the x bus
        only); no change to the fine loop yet
      - settle and core_settling on the extracted core, every corner, both at reltol 1e-4
-     - open, met with 1 % margin: 0.099 % at slow_cold (CI 89ab2e8, s2i_sh). Scratch copies of
+     - open: 0.105 % at slow_cold in signoff/s2i_core.toml (commit ba8f61c, the phase drivers'
+       kit cells extracted), 0.099 % in signoff/s2i_sh.toml (CI 89ab2e8). Scratch copies of
        that run with wiring capacitors deleted from the extracted netlist read 0.048 % with none,
        0.073 % without gc's and gf's 24 fF to vss (their straps), 0.095 % without x's; the held
-       gates' wiring load is the lever, or the faster fine loop
+       gates' wiring load is the lever, or the faster fine loop (signoff/pending:
+       s2i_core:spec:core_settling)
    * - R17
      - whole reads the untrimmed error at cycle 3, in reset, before the memories have converged
        from the operating point: at fast_hot gc still moves 1.2 mV a cycle there, and the code-16
