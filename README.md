@@ -91,7 +91,7 @@ run (signoff labels the rows "on the schematic" because five of the six blocks a
 | dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 91.1 nA | met |
 | bias_startup (project row: start-up from a 1 us supply ramp) | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
 | core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.020 % | **0.105 %** | 0.051 % | missed at slow_cold, pending (design review R16); run of commit ba8f61c at reltol 1e-4 with the phase drivers' kit cells extracted (CI 89ab2e8 ran that configuration at the default reltol: 0.078 %) |
-| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; area 2100 um2 (56.3 x 37.3 um) |
+| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | passed; area 2100 um2 (56.3 x 37.3 um); the configuration is SIGNOFF OPEN on core_settling |
 | model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
