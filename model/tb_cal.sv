@@ -9,14 +9,15 @@
 //
 // Power-up p of P has the untrimmed error e0 = lo + (p + 0.5) / P * (hi - lo), where lo and hi are
 // the untrimmed errors that codes 31 and 0 cancel (from the DAC weights of the parameter file;
-// the file's own e0 is not used). The input is at midscale, the noise is that of the parameter
+// the file's own e0 is not used). With +e0=VALUE every power-up has that untrimmed error
+// instead (for tests at a chosen point). The input is at midscale, the noise is that of the parameter
 // file and fresh at every decision. Each power-up: two clock cycles in reset (code 16, cal_en and
 // cal_done low are checked), release, one decision per clock until cal_done, then two more
 // cycles in which the code must hold. A power-up fails when the trimmed error (noise-free held
 // output at midscale at the final code, less the midscale input) exceeds 200 nA.
 //
 // Figures printed: cal_fail_ppm, cal_fail_count, cycles_mean, cycles_worst (clock edges from
-// reset release to the edge that raises cal_done). A search that has not finished after
+// reset release to the edge that raises cal_done), trimmed_error_worst_a (largest |error|, A). A search that has not finished after
 // MAX_CYCLES, a code that moves after cal_done, a wrong reset state or a missing plusarg stops
 // the bench with a non-zero exit.
 `timescale 1ns / 1ps
@@ -72,7 +73,8 @@ module tb_cal;
   string params_file;
   int    powerups, fails, cycles, cycles_sum, cycles_worst;
   longint unsigned seed;
-  real   lo, hi, e0, err, worst_err;
+  real   lo, hi, e0, e0_fixed, err, worst_err;
+  bit    use_e0_fixed;
   logic [4:0] final_code;
 
   initial begin
@@ -80,6 +82,7 @@ module tb_cal;
     if (!$value$plusargs("powerups=%d", powerups)) $fatal(1, "tb_cal: +powerups=N missing");
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "tb_cal: +seed=N missing");
     if (powerups < 1) $fatal(1, "tb_cal: +powerups=%0d", powerups);
+    use_e0_fixed = $value$plusargs("e0=%f", e0_fixed);
 
     model.load(params_file);
     model.seed_noise(seed);
@@ -88,15 +91,20 @@ module tb_cal;
     hi = model.window_high();
     $display("tb_cal: rule %s, %0d power-ups, seed %0d, params %s", `STR(`RULE), powerups, seed,
              params_file);
-    $display("tb_cal: untrimmed errors spread over %.4g to %.4g A; noise per decision %.4g A rms",
-             lo, hi, $sqrt(model.sigma_frozen ** 2 + model.sigma_hold ** 2));
+    if (use_e0_fixed)
+      $display("tb_cal: untrimmed error %.4g A at every power-up (window %.4g to %.4g A)",
+               e0_fixed, lo, hi);
+    else
+      $display("tb_cal: untrimmed errors spread over %.4g to %.4g A", lo, hi);
+    $display("tb_cal: noise per decision %.4g A rms",
+             $sqrt(model.sigma_frozen ** 2 + model.sigma_hold ** 2));
 
     fails = 0;
     cycles_sum = 0;
     cycles_worst = 0;
     worst_err = 0.0;
     for (int p = 0; p < powerups; p++) begin
-      e0 = lo + (p + 0.5) / powerups * (hi - lo);
+      e0 = use_e0_fixed ? e0_fixed : lo + (p + 0.5) / powerups * (hi - lo);
       model.e0 = e0;
 
       // RESET

@@ -1,15 +1,16 @@
 // Stream bench of the real-number model: one held output per input sample, at a fixed trim code.
 //
-// Build and run (Icarus; `make -C model stream` does the same with the variables below):
-//   iverilog -g2012 -o build/model/tb_stream.vvp model/s2i_sh.sv model/tb_stream.sv && \
-//   vvp -n build/model/tb_stream.vvp +params=FILE +input=FILE +output=FILE +trim=16 +noise=0
-//   (with +noise=1, +seed=N is required too)
+// Build and run from the project root (Icarus; the script builds into build/model/ when a source
+// is newer, then runs vvp with the plusargs it is given):
+//   model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=0
+//   model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=1 +seed=1
 //
 // +params  parameter file of the model contract (all 18 names)
 // +input   one input current a line, A; the file is one period of a periodic input, so sample 0's
 //          previous sample is the last one and the last sample's next one is sample 0 (a coherent
 //          sine record is exactly that)
-// +output  written with one held output a line, A, same order as the input
+// +output  written with one held output a line, A, same order as the input (17 significant
+//          digits: the double read back is the one the model computed)
 // +trim    trim code 0-31 held for the whole record
 // +noise   0 or 1: held noise off or on
 // +seed    noise seed (unsigned 64-bit decimal), required with +noise=1
@@ -95,7 +96,7 @@ module tb_stream;
       i_now  = samples[k];
       i_next = samples[(k + 1) % n];
       #20 clk = 1'b1;
-      #1 $fwrite(fd, "%.15e\n", iout);
+      #1 $fwrite(fd, "%.16e\n", iout);
       #19 clk = 1'b0;
     end
     $fclose(fd);

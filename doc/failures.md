@@ -252,3 +252,22 @@ loads). The first two states were not committed; the third is the script of comm
 - **Probes of the core's devices.** whole read saturation margins through device names
   (@m.xdut.xcore.xj0...), which extraction renumbers: every measure failed. The core's devices
   left the lists; their margins stand from the schematic runs, and x's level is printed.
+
+## Real-number model and trim search (model/)
+
+- **Tracking mean pulled down at the top of the window.** A first numpy sketch of the tracking
+  search clipped its walk at code 31, so for untrimmed errors near -3.75 uA the mean of the
+  positions fell below 31 and rounded to 30: 6000 ppm of power-ups beyond 200 nA even at 80 nA,
+  almost all at the top code. The walk's position now runs to 32, tried at code 31 but counted as
+  32 (rtl/s2i_cal.sv): 120 ppm at 80 nA.
+- **R9's redundant search leans low.** Its one redundant trial looks one code up, single-shot,
+  and its final vote can only step down, so a wrong low bit trial is seldom undone: at 80 nA all
+  of its failures are below -200 nA, and 31 final votes do no better than 19 (2795 against
+  2685 ppm). It lost to the tracking search (model/README.md).
+- **Parameter reader under Icarus.** Icarus 13 reads "\r" in a string literal as "r", so a
+  whitespace test split `i_ref` at its r; it has no string getc(), no associative arrays and no
+  unpacked array parameters. The reader tests characters by code (8'd13) and string indexing,
+  and keeps the names in a function.
+- **$sscanf differs between simulators.** "%f%s" on "1.0e-6" gives 1 item in Icarus and -1 in
+  Verilator, so it cannot tell a number from a garbled one in both; the reader checks the number's
+  form itself (is_number in model/s2i_sh.sv).

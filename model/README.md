@@ -1,0 +1,100 @@
+# Real-number model of s2i_sh and its calibration bench
+
+| file | what it holds |
+|---|---|
+| s2i_sh.sv | the model (module s2i_sh_model): held output and comparator decision, one per clock, parameter-file reader, seeded noise |
+| tb_stream.sv, run_stream.sh | stream bench: input file in, held output of each sample out, fixed trim code, noise on or off |
+| tb_cal.sv | calibration bench: seeded power-ups of a trim search against the model's comparator |
+| cal_compare.py | comparison of the trim-search rules on tb_cal (Verilator) |
+| rules/ | the rules that lost the comparison, kept as its record (the winner is rtl/s2i_cal.sv) |
+| params/ideal.par | every error zero, ideal DAC, no noise: the tests' reference point, not a fit |
+
+## Equations (the model contract)
+
+All in A and s; one held output per 40 ns clock; x = i[n] - i_mid.
+
+    iout[n] = (2*i_mid - i[n]) + e0 + e1*x + e2*x^2 + e3*x^3
+              + k_prev*(i[n-1] - i[n]) + k_next*(i[n+1] - i[n])
+              + (sum_b trim[b]*w_b - w4)
+              + sigma_frozen*g1[n] + sigma_hold*g2[n]
+    cmp[n]  = (iout[n] + path > i_ref + i_half + thr)
+    err     = iout_noiseless(i_mid) - i_mid        (a power-up fails if |err| > 200 nA)
+
+g1, g2: one Box-Muller pair a sample from the model's own xorshift64* generator (seeded by
+splitmix64 of the seed), so a seed gives the same sequence in Icarus and Verilator
+(tests/test_model.py checks both). The generator steps every sample, noise on or off.
+
+The parameter file has one `name value` pair a line (`#` comments): all 18 names of the contract,
+each once. A missing file, a missing, unknown or repeated name, or a value that is not a plain
+number stops the bench with a non-zero exit; nothing has a default.
+
+## Commands (from the project root)
+
+    model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=0
+    model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=1 +seed=1
+    make model-cal MODEL_PARAMS=FILE POWERUPS=20000      # tb_cal on rtl/s2i_cal.sv (Icarus)
+    make model-compare                                   # the table below (Verilator)
+    .venv/bin/python -m pytest -q tests/test_model.py
+
+The stream bench takes the input file as one period of a periodic input: sample 0's previous
+sample is the last one, the last sample's next one is sample 0 (exact for a coherent sine record).
+The output has 17 significant digits, so the double read back is the one the model computed.
+
+tb_cal spreads the untrimmed error e0 evenly over the window that the DAC weights reach,
+e0 = -(w0+w1+w2+w3) to +w4 (-3.75 to +4.0 uA with the ideal weights), one power-up per point
+(p + 0.5)/P; it ignores the file's e0. Input at midscale, a fresh noisy decision each clock,
+the search clocked once per cycle; it prints cal_fail_ppm, cal_fail_count, cycles_mean,
+cycles_worst (edges from reset release to cal_done) and trimmed_error_worst_a. The same bench
+gives the same figures in Icarus and Verilator (checked at 120 nA, 20000 power-ups: 1700 ppm in
+both).
+
+## Comparison of the trim searches
+
+`make model-compare` (model/cal_compare.py), run on the sources of the commit that wrote this
+table: 200 000 power-ups a cell,
+seed 1, ideal DAC (250 nA LSB), noise per decision split evenly between sigma_frozen and
+sigma_hold. Share of power-ups whose trimmed error exceeds 200 nA, in ppm:
+
+| noise per decision | thr, path | single-shot (shipped before) | majority of 7 per bit | R9 redundant, 19 final votes | R9 redundant, 31 final votes | SAR + 32-trial tracking mean (rtl/s2i_cal.sv) |
+|---|---|---|---|---|---|---|
+| 80 nA | 0, 0 | 57295 | 2220 | 2685 | 2795 | 120 |
+| 100 nA | 0, 0 | 97190 | 7920 | 6440 | 6340 | 550 |
+| 110 nA | 0, 0 | 117645 | 12490 | 9015 | 8685 | 1040 |
+| 120 nA | 0, 0 | 138520 | 17200 | 12165 | 11455 | 1590 |
+| 80 nA | -17, -17 nA | 57295 | 2220 | 2685 | 2795 | 120 |
+| 100 nA | -17, -17 nA | 97190 | 7920 | 6440 | 6340 | 550 |
+| 110 nA | -17, -17 nA | 117645 | 12490 | 9015 | 8685 | 1040 |
+| 120 nA | -17, -17 nA | 138520 | 17200 | 12165 | 11455 | 1590 |
+| 80 nA | +17, -17 nA | 72010 | 9570 | 1130 | 845 | 2815 |
+| 100 nA | +17, -17 nA | 110330 | 19165 | 3895 | 2770 | 6550 |
+| 110 nA | +17, -17 nA | 130425 | 24530 | 6125 | 4580 | 8260 |
+| 120 nA | +17, -17 nA | 149840 | 30830 | 9175 | 7025 | 10475 |
+| cycles, reset release to cal_done (every power-up) | | 8 | 38 | 28 | 40 | 40 |
+
+The rules (each with s2i_cal's ports, 3 set-up cycles first, synthesisable):
+
+- single-shot: rules/s2i_cal_single.sv, the search as it shipped (5 bit trials, MSB first).
+- majority of N per bit: rules/s2i_cal_majority.sv, 7 votes a bit (the most within 40 cycles).
+- R9 redundant: rules/s2i_cal_redundant.sv, 5 single-shot bit trials, one single-shot trial one
+  code up (kept if it says "below"), then VOTES trials at the code, whose majority may step it
+  one code down.
+- tracking (chosen, rtl/s2i_cal.sv): 5 single-shot bit trials, then 32 trials of an up/down walk
+  (cmp = 1: one code down, cmp = 0: one code up) on a position 0-32 (32 tried at code 31); the
+  final code is the floor of the mean of the 32 positions tried (sum >> 5), at most 31.
+
+The decision sees only path - thr (cmp = err + path - thr > i_half), so thr = path = -17 nA
+gives the same decisions as 0, 0 (the same figures to the ppm). The third set, thr = +17 and
+path = -17 nA, moves the decision point up by 34 nA; it was added to show the rules' response to
+a decision offset. There the tracking rule loses to R9: the tracking rule is centred (its
+failures at 0, 0 fall on both sides of the window), while R9 leans low (at 0, 0 its failures are
+nearly all below -200 nA: all of them at 80 nA, 97 % at 120 nA in a scratch numpy run, since its redundant trial looks only up and its vote only down), and a +34 nA
+decision offset happens to centre it. A scratch numpy run of the same rules with the offset of
+the other sign (-34 nA) gave the tracking rule 1400 ppm and R9 (31 votes) 11 000 ppm at 80 nA.
+The comparator work's figures put path - thr at -5.4 (tt), -25.2 (slow_cold), -3.5 (fast_hot)
+and -23.4 nA (ss, 1.62 V, 85 C): a decision point 5 to 25 nA high, so at slow_cold the two rules
+are close; the offset, not the rule, then limits the share, and belongs in the budget (R10).
+
+Chosen: the tracking rule, lowest share at every noise with thr = path (0 and -17 nA), 40 cycles
+at every power-up, within the 40-cycle row. At 80 nA it reaches 120 ppm; at 100-120 nA it is at
+or above 550 ppm, so one power-up in a thousand still needs the decision noise near 100 nA or
+below (R9, R11).
