@@ -36,7 +36,7 @@ SystemVerilog (rtl/s2i_cal.sv), simulated in ngspice through d_cosim with Verila
 | s2i_cmp | ip/s2i_cmp.spice | transimpedance comparator (NMOS input at the next cell's level, current-source loads), auto-zeroed gain chain, latch, iref common gate on its own replica, iref dump, half LSB |
 | s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias: Io's precision chain in strong inversion with its start-up devices, and a moderate-inversion line for vbpo and the other plain sinks |
 | s2i_drv | ip/s2i_drv.spice | phase drivers and gating, sky130_fd_sc_hd cells |
-| s2i_cal | rtl/s2i_cal.sv | trim search, clocked by p1b's rising edge |
+| s2i_cal | rtl/s2i_cal.sv | trim search, clocked by p1b's rising edge: 5 single-shot bit trials, then 32 up/down tracking trials whose mean is the code; 40 cycles |
 
 ## Pins
 
@@ -127,6 +127,23 @@ runs its bench on the whole IP with both Norton sources, and `--samples N` adds 
 -9.8 nA and -33.2 nA at ss, 1.62 V, 85 C. The crossings of the specification's ranges are in
 doc/crossings.md, the design failures in doc/failures.md and the design review in
 doc/design_review.rst. signoff/pending holds every open item; CI prints it.
+
+## Real-number model and trim search
+
+model/ holds the real-number model of the cell (model/s2i_sh.sv, the model contract's equations
+in SystemVerilog), its stream bench, its calibration bench and the comparison of trim-search rules
+that chose rtl/s2i_cal.sv; model/README.md has the commands and the comparison's table. With
+80 nA of noise per decision the chosen search leaves 120 ppm of power-ups beyond 200 nA, the
+shipped single-shot search 5.7 %; at 120 nA, 1590 ppm against 13.9 % (200 000 model power-ups a
+point, ideal DAC, thr = path = 0).
+
+The search now takes 40 cycles from reset release to cal_done. The rows above (8 cycles among
+them) come from the CI run of 03db48f, with the 8-cycle search. benches/whole.sp releases reset at
+163 ns, reads the trimmed output from 594 ns and stops at 680 ns, so with the 40-cycle search
+(cal_done near 1.76 us) its trimmed readings fall inside the search and its cal_cycles measure
+finds no cal_done: the bench needs its readings moved past 1.8 us (about 2.2 us of transient
+instead of 0.68 us) before its rows mean anything again. That bench has not been run with the new
+search.
 
 ## Commands
 

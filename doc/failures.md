@@ -262,7 +262,7 @@ loads). The first two states were not committed; the third is the script of comm
   32 (rtl/s2i_cal.sv): 120 ppm at 80 nA.
 - **R9's redundant search leans low.** Its one redundant trial looks one code up, single-shot,
   and its final vote can only step down, so a wrong low bit trial is seldom undone: at 80 nA all
-  of its failures are below -200 nA, and 31 final votes do no better than 19 (2795 against
+  of its failures are below -200 nA (scratch numpy run), and 31 final votes do no better than 19 (2795 against
   2685 ppm). It lost to the tracking search (model/README.md).
 - **Parameter reader under Icarus.** Icarus 13 reads "\r" in a string literal as "r", so a
   whitespace test split `i_ref` at its r; it has no string getc(), no associative arrays and no
