@@ -19,8 +19,11 @@ rrst rst_s rst_n 100
 * NORTON SOURCES AT THE PINS
 * Input: 50 uA through reset and calibration, then 25 uA and 75 uA, each changed in phase 2.
 * Cycle k holds its sample in phase 2, from 40k+20.5 ns to 40k+39.5 ns. Each reading is the mean
-* over 34.5-38.5 ns of the phase, before the next cell's fine switch opens at 39 ns.
-iin 0 nin pwl(0 50u 584n 50u 585n 25u 624n 25u 625n 75u)
+* over 34.5-38.5 ns of the phase, before the next cell's fine switch opens at 39 ns. Reset is
+* released at 163 ns; the search (rtl/s2i_cal.sv) takes 40 cycles and raises cal_done at 1730 ns,
+* and the held samples are read in cycles 46, 47 and 48, as many cycles after cal_done as the
+* 8-cycle search had (the transient grew from 680 ns to 1960 ns).
+iin 0 nin pwl(0 50u 1864n 50u 1865n 25u 1904n 25u 1905n 75u)
 rin nin 0 20meg
 cin nin 0 100f
 vmin nin iin 0
@@ -51,7 +54,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * read dc_err_na within 5 nA and track_err_na within 31 nA at tt, slow_cold and fast_hot; gear at
 * these settings was 20-45 nA off, so the method stays trapezoidal (runs of commit 2b83c0a).
 .option reltol=1e-3 klu
-.tran 0.2n 680n 0 0.5n
+.tran 0.2n 1960n 0 0.5n
 
 .include bias_hint.spice
 
@@ -67,9 +70,9 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran cal_cycles param='floor((t_done-162n)/40n+0.999)'
 
 * HELD SAMPLES AFTER TRIM
-.meas tran iout50 avg i(vmout) from=594.5n to=598.5n
-.meas tran iout25 avg i(vmout) from=634.5n to=638.5n
-.meas tran iout75 avg i(vmout) from=674.5n to=678.5n
+.meas tran iout50 avg i(vmout) from=1874.5n to=1878.5n
+.meas tran iout25 avg i(vmout) from=1914.5n to=1918.5n
+.meas tran iout75 avg i(vmout) from=1954.5n to=1958.5n
 .meas tran dc_err_na param='abs(iout50-50u)*1e9'
 .meas tran track_err_na param='max(max(abs(iout25-75u),abs(iout50-50u)),abs(iout75-25u))*1e9'
 .meas tran err25_na param='(iout25-75u)*1e9'
@@ -81,23 +84,23 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran v_iref_reset avg v(iref) from=100n to=159n
 .meas tran v_iref_cal_p1 avg v(iref) from=321n to=339n
 .meas tran v_iref_cal_p2 avg v(iref) from=341n to=359n
-.meas tran v_iref_after avg v(iref) from=560n to=600n
-.meas tran v_iref_min min v(iref) from=5n to=680n
+.meas tran v_iref_after avg v(iref) from=1840n to=1880n
+.meas tran v_iref_min min v(iref) from=5n to=1960n
 
 * NODE RANGES THROUGH THE GAPS (R3)
-.meas tran v_x_min min v(xdut.x) from=5n to=680n
-.meas tran v_x_max max v(xdut.x) from=5n to=680n
-.meas tran v_y_min min v(xdut.y) from=5n to=680n
-.meas tran v_y_max max v(xdut.y) from=5n to=680n
-.meas tran v_c_cal_end avg v(xdut.c) from=357n to=359n
+.meas tran v_x_min min v(xdut.x) from=5n to=1960n
+.meas tran v_x_max max v(xdut.x) from=5n to=1960n
+.meas tran v_y_min min v(xdut.y) from=5n to=1960n
+.meas tran v_y_max max v(xdut.y) from=5n to=1960n
+.meas tran v_c_cal_end avg v(xdut.c) from=1717n to=1719n
 
 * X IN PHASE 2 AGAINST PHASE 1B (R6)
-.meas tran x50_p1b find v(xdut.x) at=578.8n
-.meas tran x50_p2 avg v(xdut.x) from=594.5n to=598.5n
-.meas tran x25_p1b find v(xdut.x) at=618.8n
-.meas tran x25_p2 avg v(xdut.x) from=634.5n to=638.5n
-.meas tran x75_p1b find v(xdut.x) at=658.8n
-.meas tran x75_p2 avg v(xdut.x) from=674.5n to=678.5n
+.meas tran x50_p1b find v(xdut.x) at=1858.8n
+.meas tran x50_p2 avg v(xdut.x) from=1874.5n to=1878.5n
+.meas tran x25_p1b find v(xdut.x) at=1898.8n
+.meas tran x25_p2 avg v(xdut.x) from=1914.5n to=1918.5n
+.meas tran x75_p1b find v(xdut.x) at=1938.8n
+.meas tran x75_p2 avg v(xdut.x) from=1954.5n to=1958.5n
 .meas tran dx50_mv param='(x50_p2-x50_p1b)*1e3'
 .meas tran dx25_mv param='(x25_p2-x25_p1b)*1e3'
 .meas tran dx75_mv param='(x75_p2-x75_p1b)*1e3'
@@ -138,8 +141,8 @@ echo "source_part_na = $&source_part_na"
 set least = 1e6
 foreach dev $pdevs
   let margin = (@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
-  meas tran margin25 min margin from=634.5n to=638.5n
-  meas tran margin75 min margin from=674.5n to=678.5n
+  meas tran margin25 min margin from=1914.5n to=1918.5n
+  meas tran margin75 min margin from=1954.5n to=1958.5n
   echo "saturation margin of $dev: $&margin25 mV at 25 uA, $&margin75 mV at 75 uA"
   if margin25 < $least
     set least = $&margin25
@@ -150,8 +153,8 @@ foreach dev $pdevs
 end
 foreach dev $ndevs
   let margin = (@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-  meas tran margin25 min margin from=634.5n to=638.5n
-  meas tran margin75 min margin from=674.5n to=678.5n
+  meas tran margin25 min margin from=1914.5n to=1918.5n
+  meas tran margin75 min margin from=1954.5n to=1958.5n
   echo "saturation margin of $dev: $&margin25 mV at 25 uA, $&margin75 mV at 75 uA"
   if margin25 < $least
     set least = $&margin25
@@ -163,13 +166,13 @@ end
 echo "sat_margin_min_mv = $least"
 let ylow = (v(xdut.y) - v(xdut.x) - @m.xdut.xout.xnc0.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.1)*1e3
 let yhigh = (v(vdd) - @m.xdut.xout.xio0.msky130_fd_pr__pfet_01v8_lvt[vdsat] - @m.xdut.xout.xioc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] - 0.1 - v(xdut.y))*1e3
-meas tran ylow25 min ylow from=634.5n to=638.5n
-meas tran ylow75 min ylow from=674.5n to=678.5n
-meas tran yhigh25 min yhigh from=634.5n to=638.5n
-meas tran yhigh75 min yhigh from=674.5n to=678.5n
-meas tran y25 avg v(xdut.y) from=634.5n to=638.5n
-meas tran y75 avg v(xdut.y) from=674.5n to=678.5n
-meas tran vbpo_min min v(xdut.vbpo) from=5n to=680n
+meas tran ylow25 min ylow from=1914.5n to=1918.5n
+meas tran ylow75 min ylow from=1954.5n to=1958.5n
+meas tran yhigh25 min yhigh from=1914.5n to=1918.5n
+meas tran yhigh75 min yhigh from=1954.5n to=1958.5n
+meas tran y25 avg v(xdut.y) from=1914.5n to=1918.5n
+meas tran y75 avg v(xdut.y) from=1954.5n to=1958.5n
+meas tran vbpo_min min v(xdut.vbpo) from=5n to=1960n
 let y_low_mv = ylow25
 if ylow75 < ylow25
   let y_low_mv = ylow75

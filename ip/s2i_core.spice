@@ -36,7 +36,7 @@ XMF4 x gf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.
 * SWITCHES
 XSC x s_c gc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; coarse loop decays in 2 Ron Cg = 3 ns at slow_cold
 XSR gf s_c vref_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets Mf gate within p1a
-XSF x s_f gf vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; keeps the fine loop pole above X
+XSF x s_f gf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fine loop pole above X; w=2 settles the next sample to 0.02 % at slow_cold (w=1.5: 0.105 %)
 XSIN iin s_in x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pin near x at 75 uA, slow_cold
 XSDMP iin s_dmp dmp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as Sin
 

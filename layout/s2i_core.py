@@ -40,7 +40,7 @@ import klayout.db as db
 W_J, L_J = 6.0, 2.0        # source unit J, 10 units
 L_JC = 0.5                 # its cascode, 10 units of W_J
 W_M, L_M = 4.8, 3.0        # memory unit, 5 coarse (A) + 5 fine (B); in-dump MD has 5 of them
-W_SC, W_SR, W_SF = 1.0, 1.0, 1.5
+W_SC, W_SR, W_SF = 1.0, 1.0, 2.0
 W_SIN = 8.0                # Sin and Sdmp
 L_SW = 0.15
 MEM_ORDER = "ABBAABBAAB"   # interdigitation of the memory row
@@ -308,7 +308,7 @@ for k in range(5):
 for i in md.of("dmp"):
     box("m1", md.col(i) - 0.145, md_bar[2], md.col(i) + 0.145, md.y0 + 0.3)
 # vss shield between gf's strap and the dump row, fed by MD's sources, tied to the ring
-Y_SH = md.y1 + 0.9
+Y_SH = md.y1 + 0.7
 for i in md.of("vss"):
     box("m1", md.col(i) - 0.145, md.y1 - 0.3, md.col(i) + 0.145, Y_SH)
 

@@ -277,3 +277,13 @@ loads). The first two states were not committed; the third is the script of comm
 - **$sscanf differs between simulators.** "%f%s" on "1.0e-6" gives 1 item in Icarus and -1 in
   Verilator, so it cannot tell a number from a garbled one in both; the reader checks the number's
   form itself (is_number in model/s2i_sh.sv).
+- **core_settling missed at slow_cold (0.105 %).** With the core configuration at reltol 1e-4,
+  where the phase drivers' kit cells are extracted from the kit's layout, the current into the
+  next cell was 52 nA under its final value at the end of the phase, on the undershoot of the
+  next cell's fine loop (signoff run of signoff/s2i_core.toml, commit ba8f61c). Scratch copies of
+  that run with the switch widths edited in the extracted netlist read 0.055 % with Sc at 2 um,
+  0.020 % with Sf at 2 um and 0.032 % with both. Sf is now 2 um wide (schematic and layout):
+  0.030 / 0.020 / 0.054 % at tt / slow_cold / fast_hot. Its larger charge moves the untrimmed
+  error up by about 340 nA at slow_cold and 460 nA at fast_hot (+170 and +479 nA), inside the trim
+  window; the function error went to 644 nA at slow_cold and 288 nA at fast_hot (`signoff sim
+  ... whole --corner C --samples 0`, with the 40-cycle search).
