@@ -35,14 +35,19 @@ class FitError(Exception):
 
 # THE MODEL'S EQUATION
 
-def held(inputs, p, code=16, g1=None, g2=None):
+def held(inputs, p, code=16, g1=None, g2=None, periodic=True):
     """Held output of each sample of an input record (the contract's equation).
 
-    The first and last samples have no neighbour on one side; that side's term is zero."""
+    periodic: the record is one period (sample 0 follows the last), as model/tb_stream.sv
+    takes it; otherwise the first and last samples have no neighbour on one side, and that
+    side's term is zero."""
     i = np.asarray(inputs, dtype=float)
     x = i - p["i_mid"]
-    prev = np.concatenate(([i[0]], i[:-1]))
-    nxt = np.concatenate((i[1:], [i[-1]]))
+    if periodic:
+        prev, nxt = np.roll(i, 1), np.roll(i, -1)
+    else:
+        prev = np.concatenate(([i[0]], i[:-1]))
+        nxt = np.concatenate((i[1:], [i[-1]]))
     trim = sum(((code >> b) & 1) * p[f"w{b}"] for b in range(5)) - p["w4"]
     out = ((2 * p["i_mid"] - i) + p["e0"] + p["e1"] * x + p["e2"] * x ** 2 + p["e3"] * x ** 3
            + p["k_prev"] * (prev - i) + p["k_next"] * (nxt - i) + trim)

@@ -1,9 +1,77 @@
-"""Runs the SystemVerilog model's stream testbench (placeholder until model/s2i_sh.sv exists)."""
+"""Runs the SystemVerilog model's stream testbench (model/tb_stream.sv) in Icarus.
+
+The testbench reads one input current a line, treats the record as one period of a periodic
+input, and writes one held output a line (A), at a fixed trim code, with the held noise on or
+off. Any failure to build, run or read back is a StreamError.
+"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / "s2i_sh.sv", ROOT / "model" / "tb_stream.sv"]
 
 
 class StreamError(Exception):
     pass
 
 
-def run(params_path, inputs, noise, seed, folder):
-    raise StreamError("the SystemVerilog model's stream testbench is not there yet")
+def call(command, folder, what):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise StreamError(f"{command[0]} is not on PATH")
+    (Path(folder) / f"{what}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StreamError(f"{what} exited with {result.returncode}: "
+                          f"{(result.stdout + result.stderr).strip()[-300:]}")
+    return result.stdout + result.stderr
+
+
+def build(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in SOURCES:
+        if not source.is_file():
+            raise StreamError(f"missing model source {source}")
+    image = folder / "tb_stream.vvp"
+    call(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES], folder,
+         "iverilog")
+    return image
+
+
+def run(params_path, inputs, noise, seed, folder, trim=16):
+    """Held outputs of the model for an input record (A), as a numpy array."""
+    folder = Path(folder)
+    image = build(folder)
+    source = folder / "input.txt"
+    target = folder / "output.txt"
+    if target.exists():
+        target.unlink()
+    source.write_text("".join(f"{value:.15e}\n" for value in inputs))
+    command = ["vvp", "-n", str(image), f"+params={params_path}", f"+input={source}",
+               f"+output={target}", f"+trim={trim}", f"+noise={1 if noise else 0}"]
+    if noise:
+        command.append(f"+seed={seed}")
+    text = call(command, folder, "vvp")
+    if "tb_stream:" not in text or "FATAL" in text.upper():
+        raise StreamError(f"the stream testbench did not finish: {text.strip()[-300:]}")
+    if not target.is_file():
+        raise StreamError("the stream testbench wrote no output")
+    values = []
+    for number, line in enumerate(target.read_text().splitlines(), start=1):
+        try:
+            value = float(line)
+        except ValueError:
+            raise StreamError(f"{target}:{number}: not a number: {line!r}")
+        if not math.isfinite(value):
+            raise StreamError(f"{target}:{number}: not finite")
+        values.append(value)
+    if len(values) != len(inputs):
+        raise StreamError(f"the stream testbench wrote {len(values)} outputs for "
+                          f"{len(inputs)} inputs")
+    return np.array(values)

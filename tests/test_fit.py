@@ -29,7 +29,7 @@ def synthetic_dc(params, tail1=0.0, tail2=0.0):
     """Held readings of benches/model_dc.sp's sequence from the model's equation, plus a share
     of each step left after one and two cycles (which the model leaves out)."""
     i = np.array(fit.DC_LEVELS)
-    out = fit.held(i, params)
+    out = fit.held(i, params, periodic=False)
     roles = fit.dc_roles()
     for n in roles["tail1"]:
         out[n] += tail1 * (i[n - 2] - i[n])
@@ -213,7 +213,7 @@ def test_model_sign_of_the_curve():
 
 def test_model_step_residues_point_the_right_way():
     params = dict(KNOWN, e0=0.0, e1=0.0, e2=0.0, e3=0.0)
-    out = fit.held(np.array([25e-6, 75e-6, 75e-6, 25e-6]), params)
+    out = fit.held(np.array([25e-6, 75e-6, 75e-6, 25e-6]), params, periodic=False)
     # sample 1 follows a rise of 50 uA: k_prev * (25 - 75) uA
     assert out[1] - 25e-6 == pytest.approx(params["k_prev"] * -50e-6)
     # sample 2 sees the input fall 50 uA during its hold: k_next * (25 - 75) uA
