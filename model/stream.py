@@ -33,7 +33,7 @@ def call(command, folder, what):
 
 
 def build(folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for source in SOURCES:
         if not source.is_file():
@@ -46,14 +46,14 @@ def build(folder):
 
 def run(params_path, inputs, noise, seed, folder, trim=16):
     """Held outputs of the model for an input record (A), as a numpy array."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     image = build(folder)
     source = folder / "input.txt"
     target = folder / "output.txt"
     if target.exists():
         target.unlink()
     source.write_text("".join(f"{value:.15e}\n" for value in inputs))
-    command = ["vvp", "-n", str(image), f"+params={params_path}", f"+input={source}",
+    command = ["vvp", "-n", str(image), f"+params={Path(params_path).resolve()}", f"+input={source}",
                f"+output={target}", f"+trim={trim}", f"+noise={1 if noise else 0}"]
     if noise:
         command.append(f"+seed={seed}")

@@ -17,6 +17,7 @@ import fit  # noqa: E402
 import model_bench  # noqa: E402
 import spectrum  # noqa: E402
 import spice  # noqa: E402
+import stream  # noqa: E402
 
 KNOWN = {"i_mid": 50e-6, "i_ref": 50e-6, "e0": -140e-9, "e1": 0.0154, "e2": -48.0,
          "e3": 2.1e5, "k_prev": 2.4e-3, "k_next": -3.0e-4,
@@ -200,6 +201,40 @@ def test_thd_of_the_model_output_for_a_known_third_harmonic():
     tone = 25e-6 * (1 - 0.75 * params["e3"] * 25e-6 ** 2)    # the cubic also moves the tone
     expected = 20 * math.log10(params["e3"] * 25e-6 ** 3 / 4 / tone)
     assert thd == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_through_the_systemverilog_model(tmp_path):
+    # the same known second harmonic through model/tb_stream.sv in Icarus: -60 dBc, and the
+    # model's output is its equation to the digit
+    params = dict(KNOWN, e1=0.0, e3=0.0, k_prev=0.0, k_next=0.0, e2=-80.0)
+    path = tmp_path / "known.params"
+    fit.write_parameters(path, params)
+    sine = model_bench.sine_input(128, 3)
+    out = stream.run(path, sine, noise=False, seed=1, folder=tmp_path / "run")
+    assert np.max(np.abs(out - fit.held(sine, params))) < 1e-15
+    thd, _ = spectrum.measure(out, 3, 128)
+    assert thd == pytest.approx(-60.0, abs=0.05)
+    # inverting cell: the held output falls as the input rises
+    assert np.corrcoef(out, sine)[0, 1] < -0.999
+
+
+def test_model_noise_and_sndr_through_the_systemverilog_model(tmp_path):
+    # 100 nA rms of held noise on a 25 uA tone: SNDR = 20 log10(17.68 uA / 100 nA) = 44.95 dB
+    params = dict(KNOWN, e1=0.0, e2=0.0, e3=0.0, k_prev=0.0, k_next=0.0,
+                  sigma_frozen=60e-9, sigma_hold=80e-9)
+    path = tmp_path / "noisy.params"
+    fit.write_parameters(path, params)
+    record = model_bench.sine_input(4096, 83)
+    out = stream.run(path, record, noise=True, seed=1, folder=tmp_path / "run")
+    assert np.std(out - fit.held(record, params)) == pytest.approx(100e-9, rel=0.05)
+    _, sndr = spectrum.measure(out, 83, 4096)
+    assert sndr == pytest.approx(44.95, abs=0.3)
+
+
+def test_missing_model_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(stream, "SOURCES", [tmp_path / "absent.sv"])
+    with pytest.raises(stream.StreamError, match="missing"):
+        stream.run(tmp_path / "p", [50e-6], noise=False, seed=1, folder=tmp_path)
 
 
 def test_model_sign_of_the_curve():
