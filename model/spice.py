@@ -4,8 +4,8 @@ A command bench gets the corner's model includes in $SIGNOFF_HEADER and every li
 subcircuit in $SIGNOFF_NETLIST. The bench decks under benches/ are plain ngspice decks that
 .include ../ip/s2i_sh.spice, which itself .includes the leaf files; here each deck is rewritten
 as: title, header, netlist, the s2i_sh subcircuit without its leaf includes, any kit standard
-cell the deck uses that the netlist lacks, then the deck's body with its other includes made
-absolute and $ROOT replaced by the project's root.
+cell the deck uses that the netlist lacks, then the deck's body with its other includes (bench
+fixtures under benches/) inlined and $ROOT replaced by the project's root.
 """
 
 import os
@@ -93,19 +93,23 @@ def assemble(deck, header, netlist):
                 continue
             if not target.is_file():
                 raise SpiceError(f"{deck}: included file {target} does not exist")
-            out.append(f".include {target}")
+            # inlined, so that $ROOT in it (the d_cosim library's path) is replaced too
+            text = target.read_text()
+            if re.search(r"^\s*\.include", text, re.IGNORECASE | re.MULTILINE):
+                raise SpiceError(f"{target} includes further files")
+            out.append(f"* {target.relative_to(ROOT)}")
+            out.extend(text.replace("$ROOT", str(ROOT)).splitlines())
         else:
             out.append(line.replace("$ROOT", str(ROOT)))
     body_text = "\n".join(out) + "\n"
+    for library in re.findall(r'simulation\s*=\s*"([^"]+)"', body_text):
+        if not Path(library).is_file():
+            raise SpiceError(f"{deck}: d_cosim library {library} is missing (make cosim)")
     netlist_text = netlist.read_text()
     top = top_subckt()
     # kit cells instantiated by the deck or the top level but not defined in the netlist
-    included = [Path(line.split()[1]).read_text() for line in out
-                if line.split() and line.split()[0].lower() == ".include"]
-    used = {m.group(1).lower() for m in KIT_CELL.finditer("\n".join([body_text, top] + included))}
-    used -= subckt_names(netlist_text)
-    for text in included:
-        used -= subckt_names(text)
+    used = {m.group(1).lower() for m in KIT_CELL.finditer(body_text + top)}
+    used -= subckt_names(netlist_text) | subckt_names(body_text)
     return (f"{title}\n.include {header.resolve()}\n.include {netlist.resolve()}\n"
             f"{top}{kit_subckts(used)}{body_text}")
 
