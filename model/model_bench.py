@@ -131,6 +131,15 @@ def fit_all(logs):
     return params, side
 
 
+def write_report(path, side):
+    """Each step's own residues, for a look at size and direction (the model takes one each)."""
+    lines = ["# kind cycle step_uA residue (fraction of the step)"]
+    for kind in ("prev", "next"):
+        for cycle, step, share in side[f"each_{kind}"]:
+            lines.append(f"k_{kind} {cycle} {step * 1e6:.3f} {share:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def sine_input(samples, cycles):
     n = np.arange(samples)
     return fit.I_MID + AMPLITUDE * np.sin(2 * np.pi * cycles * n / samples)
@@ -171,8 +180,8 @@ def figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model
         ("sndr_transistor_db", sndr_transistor, ".3f"),
         ("e0_na", params["e0"] * 1e9, ".3f"),
         ("e1_ppm", params["e1"] * 1e6, ".2f"),
-        ("e2_per_ma", params["e2"] * 1e-3, ".5g"),
-        ("e3_per_ma2", params["e3"] * 1e-6, ".5g"),
+        ("e2_na_per_ua2", params["e2"] * 1e-3, ".5g"),
+        ("e3_na_per_ua3", params["e3"] * 1e-9, ".5g"),
         ("k_prev_ppm", params["k_prev"] * 1e6, ".2f"),
         ("k_next_ppm", params["k_next"] * 1e6, ".2f"),
     ]
@@ -206,6 +215,7 @@ def main():
         fit.write_parameters(params_path, params, [
             f"s2i_sh model parameters, corner {corner}, fitted by model/model_bench.py from "
             "benches/model_dc.sp, model_dac.sp, cmp_threshold.sp and noise.sp"])
+        write_report(directory / "model_fit.txt", side)
         thd_model, sndr_model = model_figures(params_path, params, directory)
         text = figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model)
     except (BenchError, spice.SpiceError, fit.FitError, stream.StreamError) as error:

@@ -269,6 +269,45 @@ def test_bench_without_signoff_environment_fails():
     assert " = " not in result.stdout
 
 
+def fake_ngspice(tmp_path, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    tool = folder / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    return str(folder) + os.pathsep + os.environ["PATH"]
+
+
+def deck_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return header, netlist
+
+
+def test_ngspice_that_writes_no_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n"))
+    header, netlist = deck_files(tmp_path)
+    with pytest.raises(spice.SpiceError, match="no log"):
+        spice.run("noise", ROOT / "benches" / "noise.sp", header, netlist, tmp_path / "run")
+
+
+def test_ngspice_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'echo "frozen_na = 1" > "$4"\nexit 1\n'))
+    header, netlist = deck_files(tmp_path)
+    with pytest.raises(spice.SpiceError, match="exited"):
+        spice.run("noise", ROOT / "benches" / "noise.sp", header, netlist, tmp_path / "run")
+
+
+def test_garbled_log_fails_the_fit():
+    # a log cut short: the readings stop at cycle 30
+    text = log_of(synthetic_dc(KNOWN))
+    text = text[:text.index("cycle 30")] + "cycle 30\nsam"
+    with pytest.raises(fit.FitError):
+        fit.parse_held(text, fit.DC_LOGGED)
+
+
 def test_bench_with_a_garbled_header_fails(tmp_path):
     # a header that ngspice cannot read voids every deck
     header = tmp_path / "header.spice"

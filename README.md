@@ -88,7 +88,8 @@ row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
 | dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 96.3 nA | met |
 | bias_startup (project row: start-up from a 1 us supply ramp) | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
 | core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.033 % | 0.092 % | 0.063 % | met on the schematic; open until the core is drawn |
-| model_thd_agreement, model_sndr (stretch) | 3 dB; 44 dB | | | | model not built, pending |
+| model_thd_agreement (model bench; see Model bench) | at most 3 dB | 0.95 dB | 0.36 dB | 0.80 dB | met in `signoff sim` runs |
+| model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.6 dB | missed, printed: the held noise |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
 
@@ -128,6 +129,61 @@ runs its bench on the whole IP with both Norton sources, and `--samples N` adds 
 doc/crossings.md, the design failures in doc/failures.md and the design review in
 doc/design_review.rst. signoff/pending holds every open item; CI prints it.
 
+## Model bench
+
+`model` is a command bench (model/model_bench.py). At its corner it runs five decks on the
+transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in parallel, one thread each:
+benches/model_dc.sp (code 16 held through kit buffers, the input on nine levels from 25 to 75 uA
+for six cycles each, each level entered and left by a step in phase 2), benches/model_dac.sp
+(input at midscale, codes 16, 17, 18, 20, 24, 0, 31, 15, 16), cmp_threshold, noise and sine. It
+fits the parameters of the real-number model (model/fit.py; equations in model/s2i_sh.sv), writes
+them to $SIGNOFF_DIR/s2i_sh.params, and runs the model's stream testbench (model/tb_stream.sv,
+Icarus) on the sine test's 128 samples without noise and on 4096 samples of 83 cycles of
+506.6 kHz with noise (seed 1). The noiseless model output must equal the contract's equation
+(computed in Python) to 1 pA, and the noise must be the parameters' within 20 %.
+
+- e0..e3: a cubic fit of the held error on the steady samples (the fourth and fifth cycle of each
+  level: input unchanged for three cycles, not moving in the hold).
+- k_prev, k_next: least squares, against the cubic, of the first sample after each of nine steps
+  against (i[n-1] - i[n]), and of each sample whose input steps 24 ns into its cycle against
+  (i[n+1] - i[n]).
+- w0..w4: least squares of the second cycle at each code, with a drift linear in time beside.
+- thr, path: cmp_threshold's thr_na and path_na as they stand (both the contract's signs: thr is
+  the current into c at the flip point less the iref pin's current and the half LSB; path the
+  current into c less the load current of the same sample). i_half stays at its nominal 125 nA,
+  its deviation being in thr.
+- sigma_frozen, sigma_hold: the noise bench's frozen_na and hold_na.
+
+Figures of `signoff sim signoff/s2i_sh.toml model --corner C --samples 0 --out build/mb_C` at
+commit c1aab01 (the three corners at once, with other simulations on the machine):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| THD, transistors (sine deck) | -65.23 dBc | -55.17 dBc | -67.72 dBc |
+| THD, model | -66.18 dBc | -54.81 dBc | -68.52 dBc |
+| thd_delta_db | 0.95 dB | 0.36 dB | 0.80 dB |
+| SNDR, model, 4096 samples with noise | 43.50 dB | 42.96 dB | 43.60 dB |
+| SNDR, transistors (sine deck, no noise) | 60.75 dB | 53.78 dB | 61.81 dB |
+| e0 | -140.9 nA | -112.6 nA | +48.3 nA |
+| e1 | 0.01537 | 0.02684 | 0.01370 |
+| e2 | -38.6 /A | -141.0 /A | -28.9 /A |
+| e3 | 1.87e5 /A^2 | 8.95e5 /A^2 | 5.04e5 /A^2 |
+| k_prev | 2.66e-3 | 8.65e-3 | 3.59e-3 |
+| k_next | -3.51e-4 | -5.37e-4 | -4.41e-4 |
+| w0..w4 | 248, 501, 994, 1989, 3979 nA | 247, 493, 987, 1972, 3942 nA | 250, 499, 998, 1997, 3992 nA |
+| thr, path | -1.6, -10.3 nA | +11.0, -22.8 nA | +5.3, -15.1 nA |
+| sigma_frozen, sigma_hold | 79.2, 82.4 nA | 79.7, 85.1 nA | 78.7, 81.6 nA |
+| rms of the cubic fit | 3.3 nA | 3.7 nA | 3.7 nA |
+| step left after one, two cycles (not in the model) | 4.1e-4, 0.8e-4 | 15.3e-4, 2.6e-4 | 6.1e-4, 2.0e-4 |
+
+The THD is the curve's: k_prev and k_next are linear in the input and make no harmonics, so the
+agreement rests on e2 and e3 from the steady samples. The steady samples scatter by about 3 nA
+from one cycle to the next at the same input (the transient's own accuracy at reltol 1e-4 and a
+0.5 ns step ceiling), which is the cubic fit's residual. The model's SNDR is the held noise's:
+114 nA rms against the 17.7 uA rms tone allow 43.8 dB, so the stretch row falls with held_noise.
+The first sample after a step carries 1.6e-3 to 3.1e-3 of it at tt, depending on the step
+(model_fit.txt in the run folder); the model takes one k_prev.
+
 ## Commands
 
 ```
@@ -160,6 +216,7 @@ other simulation running:
 | startup | 6 s | 3 | 0.3 min |
 | cmp_stab | 1.3 s | 3 | 0.1 min |
 | cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
+| model (five decks at once; the sine deck sets the time) | 655 s wall with the three corners and other runs sharing eight cores (build/mb_tt) | 3 | not yet measured in CI |
 | all | | 66 | 50.9 min |
 
 The CI run of commit 03db48f took 12 min 37 s of wall time on the build machine's eight cores

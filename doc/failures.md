@@ -252,3 +252,18 @@ loads). The first two states were not committed; the third is the script of comm
 - **Probes of the core's devices.** whole read saturation margins through device names
   (@m.xdut.xcore.xj0...), which extraction renumbers: every measure failed. The core's devices
   left the lists; their margins stand from the schematic runs, and x's level is printed.
+
+## Model bench (model/model_bench.py)
+
+- **Step tail folded into the curve.** The first model_dc deck held each of seven levels for three
+  and then four cycles and fitted curve and step residues in one least-squares fit. A step leaves
+  about 0.45e-3 of itself in the sample after the first and 1e-4 after the second, and the first
+  sample's residue varies from 1.6e-3 to 3.1e-3 with the step, so the fitted curvature e2 moved
+  from -6 to -36 /A with the first cycle fitted, at 4.6 nA rms (scratch runs of model_dc at tt).
+  The deck now holds nine levels for six cycles; the curve comes from the fourth and fifth cycle
+  of each level alone, and k_prev and k_next from the samples around each step against it.
+- **d_cosim library not found, run went on.** The sine deck's fixture (cal_fixture.spice) names
+  the search as $ROOT/build/s2i_cal_cosim.so; the command bench first .included the fixture as
+  it was, so $ROOT stayed unreplaced. ngspice logged that d_cosim failed to load and ran the whole
+  7-minute transient without the search; the log check caught it (scratch run at tt). Bench
+  fixtures are now inlined with $ROOT replaced, and a missing library fails before the run.
