@@ -133,7 +133,7 @@ def fit_all(logs):
 
 def write_report(path, side):
     """Each step's own residues, for a look at size and direction (the model takes one each)."""
-    lines = ["# kind cycle step_uA residue (fraction of the step)"]
+    lines = ["# kind cycle step_uA residue; step: i[n-1] - i[n] for k_prev, i[n+1] - i[n] for k_next"]
     for kind in ("prev", "next"):
         for cycle, step, share in side[f"each_{kind}"]:
             lines.append(f"k_{kind} {cycle} {step * 1e6:.3f} {share:.6e}")
