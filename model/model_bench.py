@@ -11,12 +11,16 @@ At the corner signoff gives it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
   3. runs the SystemVerilog model's stream testbench (model/stream.py) on the sine test's 128
      samples without noise, checks it against the model's equation, and on 4096 samples of 83
      cycles of 506.6 kHz with noise;
-  4. prints the figures: thd_dbc (model), thd_transistor_dbc, thd_delta_db, sndr_db and each
-     parameter in a readable unit.
+  4. runs the model's calibration bench (model/tb_cal.sv) on the search as it ships
+     (rtl/s2i_cal.sv) with this corner's parameters: CAL_POWERUPS seeded power-ups, the untrimmed
+     error spread evenly over the trim window, this corner's held noise on every decision;
+  5. prints the figures: thd_dbc (model), thd_transistor_dbc, thd_delta_db, sndr_db,
+     cal_fail_ppm (share of power-ups whose trimmed error exceeds 200 nA), cal_cycles_worst and
+     each parameter in a readable unit.
+The decks run one after the other, one ngspice thread, as signoff counts the bench as one job.
 Any failed simulation, missing log line or failed measure exits non-zero.
 """
 
-import concurrent.futures
 import math
 import os
 import sys
@@ -49,6 +53,8 @@ SNDR_SAMPLES = 4096
 SNDR_BIN = 83              # 83 cycles in 4096 samples at 25 MHz: 506.6 kHz
 AMPLITUDE = 25e-6
 NOISE_SEED = 1
+CAL_POWERUPS = 20000       # 50 ppm resolution; about 20 s in Icarus
+CAL_SEED = 1
 
 
 class BenchError(Exception):
@@ -64,25 +70,16 @@ def environment():
 
 
 def run_decks(header, netlist, directory):
-    """Each deck's log; in parallel unless signoff sets a job limit."""
-    limited = any(key.startswith("SIGNOFF_") and "JOB" in key for key in os.environ)
-    workers = 1 if limited else len(DECKS)
-    logs, times = {}, {}
-
-    def one(name):
+    """Each deck's log and run time, one deck after the other."""
+    logs, times, errors = {}, {}, []
+    for name in DECKS:
         start = time.monotonic()
-        text = spice.run(name, DECKS[name], header, netlist, directory)
-        return name, text, time.monotonic() - start
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(one, name) for name in DECKS]
-        errors = []
-        for future in concurrent.futures.as_completed(futures):
-            try:
-                name, text, seconds = future.result()
-                logs[name], times[name] = text, seconds
-            except spice.SpiceError as error:
-                errors.append(str(error))
+        try:
+            logs[name] = spice.run(name, DECKS[name], header, netlist, directory)
+        except spice.SpiceError as error:
+            errors.append(str(error))
+            continue
+        times[name] = time.monotonic() - start
     if errors:
         raise BenchError("; ".join(errors))
     return logs, times
@@ -171,8 +168,11 @@ def model_figures(params_path, params, directory):
     return thd, sndr
 
 
-def figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model):
+def figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model, cal):
     lines = [
+        ("cal_fail_ppm", cal["cal_fail_ppm"], ".1f"),
+        ("cal_cycles_worst", cal["cycles_worst"], ".0f"),
+        ("cal_trimmed_worst_na", cal["trimmed_error_worst_a"] * 1e9, ".1f"),
         ("thd_dbc", thd_model, ".3f"),
         ("thd_transistor_dbc", thd_transistor, ".3f"),
         ("thd_delta_db", abs(thd_model - thd_transistor), ".3f"),
@@ -217,7 +217,10 @@ def main():
             "benches/model_dc.sp, model_dac.sp, cmp_threshold.sp and noise.sp"])
         write_report(directory / "model_fit.txt", side)
         thd_model, sndr_model = model_figures(params_path, params, directory)
-        text = figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model)
+        start_cal = time.monotonic()
+        cal = stream.calibration(params_path, CAL_POWERUPS, CAL_SEED, directory / "model_cal")
+        times["model_cal"] = time.monotonic() - start_cal
+        text = figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model, cal)
     except (BenchError, spice.SpiceError, fit.FitError, stream.StreamError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

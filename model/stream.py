@@ -75,3 +75,40 @@ def run(params_path, inputs, noise, seed, folder, trim=16):
         raise StreamError(f"the stream testbench wrote {len(values)} outputs for "
                           f"{len(inputs)} inputs")
     return np.array(values)
+
+
+CAL_SOURCES = [ROOT / "model" / "s2i_sh.sv", ROOT / "rtl" / "s2i_cal.sv", ROOT / "model" / "tb_cal.sv"]
+CAL_FIGURES = ("cal_fail_ppm", "cal_fail_count", "cycles_mean", "cycles_worst",
+               "trimmed_error_worst_a")
+
+
+def calibration(params_path, powerups, seed, folder):
+    """The calibration bench (model/tb_cal.sv) on the search as it ships (rtl/s2i_cal.sv):
+    its figures as a dict. Every figure must be printed once, as a finite number."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in CAL_SOURCES:
+        if not source.is_file():
+            raise StreamError(f"missing model source {source}")
+    image = folder / "tb_cal.vvp"
+    call(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in CAL_SOURCES], folder,
+         "iverilog")
+    text = call(["vvp", "-n", str(image), f"+params={Path(params_path).resolve()}",
+                 f"+powerups={powerups}", f"+seed={seed}"], folder, "vvp")
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name in CAL_FIGURES:
+            if name in found:
+                raise StreamError(f"the calibration bench printed {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise StreamError(f"the calibration bench printed {name} as {value.strip()!r}")
+            if not math.isfinite(found[name]):
+                raise StreamError(f"the calibration bench printed {name} as not finite")
+    missing = [name for name in CAL_FIGURES if name not in found]
+    if missing:
+        raise StreamError(f"the calibration bench did not print {', '.join(missing)}")
+    return found

@@ -245,3 +245,40 @@ def test_noisy_search_fails_some_power_ups(build):
                           ideal_params(sigma_frozen=84.85e-9, sigma_hold=84.85e-9))
     f = cal(build, "s2i_cal_single", params, 2000)
     assert 80000 < f["cal_fail_ppm"] < 200000
+
+
+# THE MODEL BENCH'S CALL OF THE CALIBRATION BENCH (model/stream.py)
+
+def stream_module():
+    import sys
+    sys.path.insert(0, str(ROOT / "model"))
+    import stream as module
+    return module
+
+
+def test_calibration_call_reads_the_benchs_figures(tmp_path):
+    tool("iverilog")
+    module = stream_module()
+    params = tmp_path / "quiet.par"
+    write_params(params, ideal_params())
+    figures = module.calibration(params, 200, 1, tmp_path / "cal")
+    assert figures["cal_fail_ppm"] == 0
+    assert figures["cycles_worst"] == 40
+    assert figures["trimmed_error_worst_a"] <= 125.1e-9
+
+
+def test_calibration_call_counts_noisy_failures(tmp_path):
+    tool("iverilog")
+    module = stream_module()
+    params = tmp_path / "noisy.par"
+    write_params(params, ideal_params(sigma_frozen=150e-9, sigma_hold=150e-9))
+    figures = module.calibration(params, 400, 1, tmp_path / "cal")
+    assert figures["cal_fail_ppm"] > 0
+    assert figures["cal_fail_ppm"] == pytest.approx(figures["cal_fail_count"] / 400 * 1e6)
+
+
+def test_calibration_call_fails_on_a_missing_parameter_file(tmp_path):
+    tool("iverilog")
+    module = stream_module()
+    with pytest.raises(module.StreamError):
+        module.calibration(tmp_path / "none.par", 10, 1, tmp_path / "cal")
