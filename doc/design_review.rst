@@ -116,9 +116,17 @@ Runs named here:
      - no single-shot or majority-of-five search reaches one power-up in a thousand at 83 to
        120 nA of noise per trial
      - major
-     - a decision rule sized in the model's calibration bench at the noise bench's held noise
-     - the model's calibration bench (share of power-ups beyond 200 nA); calibration_cycles
-     - open: the model is not built yet (signoff/pending: decision_noise)
+     - a decision rule sized in the model's calibration bench at the noise bench's held noise:
+       five single-shot bit trials, then 32 up/down tracking trials whose mean is the code (40
+       cycles, rtl/s2i_cal.sv); it beat majority of seven and R9's redundant search with 19 or
+       31 final votes at every noise from 80 to 120 nA with no decision offset
+       (model/README.md)
+     - model bench: cal_fail_ppm at every corner (20 000 power-ups on the fitted parameters);
+       whole: calibration_cycles (40)
+     - open: 1040 ppm at 110 nA with no offset, 8260 ppm with a 34 nA decision offset (model
+       comparison, 200 000 power-ups a point), 10100 ppm on the slow_cold fit (117 nA held noise,
+       thr - path = 34 nA); one in a thousand needs less decision noise or offset than the cell
+       has (signoff/pending: decision_noise)
    * - R10
      - the iref Norton shunt adds +23 to 33 nA that nothing cancels
      - major

@@ -1,6 +1,6 @@
 """Parameters of the real-number model of s2i_sh (model/s2i_sh.sv) from its block decks.
 
-The model's held output of sample n (inverting cell, runs/model contract):
+The model's held output of sample n (inverting cell; model/README.md):
 
     iout[n] = (2*i_mid - i[n]) + e0 + e1*x + e2*x^2 + e3*x^3
               + k_prev*(i[n-1] - i[n]) + k_next*(i[n+1] - i[n])
@@ -36,7 +36,7 @@ class FitError(Exception):
 # THE MODEL'S EQUATION
 
 def held(inputs, p, code=16, g1=None, g2=None, periodic=True):
-    """Held output of each sample of an input record (the contract's equation).
+    """Held output of each sample of an input record (the equation of model/README.md).
 
     periodic: the record is one period (sample 0 follows the last), as model/tb_stream.sv
     takes it; otherwise the first and last samples have no neighbour on one side, and that

@@ -110,7 +110,7 @@ def fit_all(logs):
         "i_half": fit.I_HALF,
         # cmp_threshold's thr_na is the current into c at the flip point less the iref pin's
         # current and the half LSB, and its path_na the current into c less the load current of
-        # the same held sample: the contract's thr and path with the same signs
+        # the same held sample: the model's thr and path with the same signs
         "thr": cmp["thr_na"] * 1e-9,
         "path": cmp["path_na"] * 1e-9,
         "sigma_frozen": noise["frozen_na"] * 1e-9,

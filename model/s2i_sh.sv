@@ -1,6 +1,6 @@
 // Real-number model of s2i_sh: one held output per clock (40 ns, 25 MHz).
 //
-// The equations, as in the model contract (model/README.md):
+// The equations, as in model/README.md:
 //
 //   iout[n] = (2*i_mid - i[n]) + e0 + e1*x + e2*x^2 + e3*x^3
 //             + k_prev*(i[n-1] - i[n]) + k_next*(i[n+1] - i[n])

@@ -5,7 +5,7 @@
 //   model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=0
 //   model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=1 +seed=1
 //
-// +params  parameter file of the model contract (all 18 names)
+// +params  parameter file of the model (all 18 names, model/README.md)
 // +input   one input current a line, A; the file is one period of a periodic input, so sample 0's
 //          previous sample is the last one and the last sample's next one is sample 0 (a coherent
 //          sine record is exactly that)

@@ -151,15 +151,18 @@ doc/design_review.rst. signoff/pending holds every open item; CI prints it.
 ## Model bench
 
 `model` is a command bench (model/model_bench.py). At its corner it runs five decks on the
-transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in parallel, one thread each:
+transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one after the other, one thread:
 benches/model_dc.sp (code 16 held through kit buffers, the input on nine levels from 25 to 75 uA
 for six cycles each, each level entered and left by a step in phase 2), benches/model_dac.sp
 (input at midscale, codes 16, 17, 18, 20, 24, 0, 31, 15, 16), cmp_threshold, noise and sine. It
 fits the parameters of the real-number model (model/fit.py; equations in model/s2i_sh.sv), writes
 them to $SIGNOFF_DIR/s2i_sh.params, and runs the model's stream testbench (model/tb_stream.sv,
 Icarus) on the sine test's 128 samples without noise and on 4096 samples of 83 cycles of
-506.6 kHz with noise (seed 1). The noiseless model output must equal the contract's equation
-(computed in Python) to 1 pA, and the noise must be the parameters' within 20 %.
+506.6 kHz with noise (seed 1). The noiseless model output must equal the model's equation
+(computed in Python) to 1 pA, and the noise must be the parameters' within 20 %. Last it runs the
+calibration bench (model/tb_cal.sv, Icarus) on rtl/s2i_cal.sv with these parameters: 20 000
+power-ups, the untrimmed error spread evenly over the window, the corner's held noise on every
+decision (cal_fail_ppm, cal_cycles_worst).
 
 - e0..e3: a cubic fit of the held error on the steady samples (the fourth and fifth cycle of each
   level: input unchanged for three cycles, not moving in the hold).
@@ -167,7 +170,7 @@ Icarus) on the sine test's 128 samples without noise and on 4096 samples of 83 c
   against (i[n-1] - i[n]), and of each sample whose input steps 24 ns into its cycle against
   (i[n+1] - i[n]).
 - w0..w4: least squares of the second cycle at each code, with a drift linear in time beside.
-- thr, path: cmp_threshold's thr_na and path_na as they stand (both the contract's signs: thr is
+- thr, path: cmp_threshold's thr_na and path_na as they stand (both the model's signs: thr is
   the current into c at the flip point less the iref pin's current and the half LSB; path the
   current into c less the load current of the same sample). i_half stays at its nominal 125 nA,
   its deviation being in thr.
@@ -207,20 +210,19 @@ The first sample after a step carries 1.6e-3 to 3.1e-3 of it at tt, depending on
 
 ## Real-number model and trim search
 
-model/ holds the real-number model of the cell (model/s2i_sh.sv, the model contract's equations
-in SystemVerilog), its stream bench, its calibration bench and the comparison of trim-search rules
-that chose rtl/s2i_cal.sv; model/README.md has the commands and the comparison's table. With
-80 nA of noise per decision the chosen search leaves 120 ppm of power-ups beyond 200 nA, the
-shipped single-shot search 5.7 %; at 120 nA, 1590 ppm against 13.9 % (200 000 model power-ups a
-point, ideal DAC, thr = path = 0).
+model/ holds the real-number model of the cell (model/s2i_sh.sv: the held output and the
+comparator's decision, one per clock, in the equations of model/README.md), its stream bench, its
+calibration bench and the comparison of trim-search rules that chose rtl/s2i_cal.sv;
+model/README.md has the commands and the comparison's table. With 80 nA of noise per decision the
+chosen search leaves 120 ppm of power-ups beyond 200 nA, the earlier single-shot search 5.7 %; at
+120 nA, 1590 ppm against 13.9 % (200 000 model power-ups a point, ideal DAC, thr = path = 0).
 
-The search now takes 40 cycles from reset release to cal_done. The rows above (8 cycles among
-them) come from the CI run of 03db48f, with the 8-cycle search. benches/whole.sp releases reset at
-163 ns, reads the trimmed output from 594 ns and stops at 680 ns, so with the 40-cycle search
-(cal_done near 1.76 us) its trimmed readings fall inside the search and its cal_cycles measure
-finds no cal_done: the bench needs its readings moved past 1.8 us (about 2.2 us of transient
-instead of 0.68 us) before its rows mean anything again. That bench has not been run with the new
-search.
+The search takes 40 cycles from reset release to cal_done: five single-shot bit trials, then 32
+up/down tracking trials whose mean is the final code. benches/whole.sp runs it as it ships (d_cosim
+of rtl/s2i_cal.sv) and reads its held samples in cycles 46 to 48, so each whole run simulates
+1960 ns instead of 680 ns. The model bench runs the calibration bench on each corner's fitted
+parameters (cal_fail_ppm); the goal of one power-up in a thousand is not reached at the measured
+noise (signoff/pending: decision_noise).
 
 ## Commands
 

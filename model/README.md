@@ -9,7 +9,7 @@
 | rules/ | the rules that lost the comparison, kept as its record (the winner is rtl/s2i_cal.sv) |
 | params/ideal.par | every error zero, ideal DAC, no noise: the tests' reference point, not a fit |
 
-## Equations (the model contract)
+## Equations
 
 All in A and s; one held output per 40 ns clock; x = i[n] - i_mid.
 
@@ -24,7 +24,7 @@ g1, g2: one Box-Muller pair a sample from the model's own xorshift64* generator 
 splitmix64 of the seed), so a seed gives the same sequence in Icarus and Verilator
 (tests/test_model.py checks both). The generator steps every sample, noise on or off.
 
-The parameter file has one `name value` pair a line (`#` comments): all 18 names of the contract,
+The parameter file has one `name value` pair a line (`#` comments): all 18 names of the model,
 each once. A missing file, a missing, unknown or repeated name, or a value that is not a plain
 number stops the bench with a non-zero exit; nothing has a default.
 
