@@ -87,6 +87,15 @@ end
 echo "err_up_pct = $err_up"
 echo "err_down_pct = $&err_down"
 echo "error_pct = $&error_pct"
+* THE DOWN STEP'S OUTPUT, 139-200 ns every 0.2 ns (for the datasheet's plot; lines without "=")
+linearize i(vmout)
+let ks = 695
+while ks < 1001
+  let ts = ks*0.2n
+  let iv = i(vmout)[ks]
+  echo "step_trace $&ts $&iv"
+  let ks = ks + 1
+end
 quit
 .endc
 .end

@@ -118,6 +118,7 @@ set pdevs = ( xout.xio0 xout.xioc0 xout.xpc xbias.xpi0 xbias.xpic0 )
 set ndevs = ( xout.xnc0 xbias.xmr0 xbias.xmrc0 xbias.xmi0 xbias.xmic0 xbias.xmd0 xbias.xmdc0 xbias.xmsof0 xbias.xmsor0 )
 set ncasc = ( xnc0 xnc1 xnc2 xnc3 xnc4 )
 save i(vmout) i(vmin) v(cal_done) v(iin) v(iref) v(xdut.x) v(xdut.y) v(xdut.c) v(vdd) v(xdut.vbpo)
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 foreach dev $ncasc
   save @m.xdut.xout.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id]
 end
@@ -184,6 +185,16 @@ end
 echo "y_low_mv = $&y_low_mv"
 echo "y_high_mv = $&y_high_mv"
 echo "v_vbpo_min = $&vbpo_min"
+* TRIM CODE CYCLE BY CYCLE (for the datasheet's plot; lines without "=", so not figures)
+* read 30 ns into each cycle, after the search's p1b edge, on the 0.2 ns print grid
+linearize v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+let kc = 0
+while kc < 49
+  let ic = kc*200 + 150
+  let code = 16*(v(trim4)[ic] gt 0.7) + 8*(v(trim3)[ic] gt 0.7) + 4*(v(trim2)[ic] gt 0.7) + 2*(v(trim1)[ic] gt 0.7) + (v(trim0)[ic] gt 0.7)
+  echo "code_trace $&kc $&code"
+  let kc = kc + 1
+end
 quit
 .endc
 .end
