@@ -5,11 +5,11 @@
     python3 tests/logic/run_logic.py logic   # tests/logic/tb_logic.sv around the model: failures = N
     python3 tests/logic/run_logic.py reset   # tests/logic/tb_reset.sv: unknown_outputs = N
 
-It compiles the bench with Icarus (iverilog -g2012) into $SIGNOFF_DIR (build/logic or
-build/logic_reset outside signoff), runs it with vvp, writes the simulator's log beside it and
-checks the log before it prints the figure: a missing tool or source, a failed compile, a
-non-zero exit, a time-out, a missing or repeated case or point, an unparsed line or a count that
-disagrees with the lines above it exits non-zero and prints no figure.
+It compiles the bench with Icarus (iverilog -g2012) into $SIGNOFF_DIR (build/run_logic/logic
+or build/run_logic/logic_reset outside signoff), runs it with vvp, writes the simulator's log
+beside it and checks the log before it prints the figure: a missing tool or source, a failed
+compile, a non-zero exit, a time-out, a missing or repeated case or point, an unparsed line or a
+count that disagrees with the lines above it exits non-zero and prints no figure.
 """
 
 import argparse
@@ -173,11 +173,11 @@ def tool(name):
 def run(bench, root=ROOT, out=None, timeout=TIMEOUT_S):
     """Compiles and runs one bench; returns (figure line, report lines)."""
     spec = BENCHES[bench]
-    root = Path(root)
+    root = Path(root).resolve()
     if out is None:
         out = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") \
-            else root / "build" / spec["dir"]
-    out = Path(out)
+            else root / "build" / "run_logic" / spec["dir"]
+    out = Path(out).resolve()
     iverilog, vvp = tool("iverilog"), tool("vvp")
     for name in spec["sources"] + spec["files"]:
         if not (root / name).is_file():

@@ -266,7 +266,7 @@ module tb_logic;
       miss(s);
     end
     if (nearest && abs_r(err) > best_error() + TIE_TOL) begin
-      $sformat(s, "e0 %.3f nA: code %0d leaves %.3f nA, the nearest code %.3f nA", e0 * 1e9, code,
+      $sformat(s, "e0 %.3f nA: code %0d leaves %.3f nA, the nearest code leaves %.3f nA", e0 * 1e9, code,
                err * 1e9, best_error() * 1e9);
       miss(s);
     end
@@ -337,7 +337,7 @@ module tb_logic;
     #1;
     code = trim;
     if (abs_r(model.trimmed_error(code)) > best_error() + TIE_TOL) begin
-      $sformat(s, "code %0d leaves %.3f nA, the nearest code %.3f nA", code,
+      $sformat(s, "code %0d leaves %.3f nA, the nearest code leaves %.3f nA", code,
                model.trimmed_error(code) * 1e9, best_error() * 1e9);
       miss(s);
     end
@@ -392,7 +392,7 @@ module tb_logic;
       miss(s);
     end
     if (abs_r(model.trimmed_error(code)) > best_error() + TIE_TOL) begin
-      $sformat(s, "code %0d leaves %.3f nA, the nearest code %.3f nA", code,
+      $sformat(s, "code %0d leaves %.3f nA, the nearest code leaves %.3f nA", code,
                model.trimmed_error(code) * 1e9, best_error() * 1e9);
       miss(s);
     end
