@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare
+.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare logic
 
 all: cosim layout
 
@@ -58,6 +58,13 @@ model-cal:
 
 model-compare:
 	$(PYTHON) model/cal_compare.py
+
+# LOGIC BENCHES
+# The two command benches of the trim search (signoff benches logic and logic_reset) outside
+# signoff, into build/run_logic/.
+logic:
+	$(PYTHON) tests/logic/run_logic.py logic
+	$(PYTHON) tests/logic/run_logic.py reset
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done

@@ -94,7 +94,7 @@ run (signoff labels the rows "on the schematic" because five of the six blocks a
 | s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | passed; area 2100 um2 (56.3 x 37.3 um); the configuration is SIGNOFF OPEN on core_settling |
 | model_thd_agreement (model bench; see Model bench) | at most 3 dB | 0.95 dB | 0.36 dB | 0.80 dB | met in `signoff sim` runs |
 | model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.6 dB | missed, printed: the held noise |
-| logic_bench, logic_reset | 0 | | | | not built, pending |
+| logic_bench, logic_reset (see Logic benches) | 0 | 0, 0 | | | met in `signoff sim` runs of commit f0026a5 |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
 
 ![s2i_core as drawn](doc/s2i_core_layout.png)
@@ -224,6 +224,40 @@ of rtl/s2i_cal.sv) and reads its held samples in cycles 46 to 48, so each whole 
 parameters (cal_fail_ppm); the goal of one power-up in a thousand is not reached at the measured
 noise (signoff/pending: decision_noise).
 
+## Logic benches
+
+Two command benches check the trim search (rtl/s2i_cal.sv) in Icarus; neither has a corner, as
+both are digital. tests/logic/run_logic.py compiles and runs each in the run folder, keeps the
+simulator's log there, and prints the figure only when the log parses: a missing tool or source,
+a failed compile, a non-zero exit, a time-out, a missing or repeated case or an unparsed line
+exits non-zero with no figure (tests/test_logic.py).
+
+`logic` (row logic_bench, tests/logic/tb_logic.sv) runs the search against the real-number model
+on model/params/ideal.par, the p1b edge 10 ns into each 40 ns cycle and the model's decision at
+30 ns. A reference of the rule, written in the bench from the rule's description (3 set-up edges,
+5 bit trials, 32 tracking trials, floor of the mean of the positions, at most 31), steps on the
+same cmp bit at every edge, and trim, cal_en and cal_done must equal it 1 ns after each edge. It
+prints one line a case, PASS or FAIL, and `failures = N`, the cases that failed. Fixed seeds.
+
+| case | what it checks |
+|---|---|
+| sweep_nearest_code | 8751 power-ups, noiseless, untrimmed error from 500 nA below the window to 500 nA above it in 1 nA steps: 40 edges, the code whose trimmed error is nearest zero, the code held after cal_done. Tolerance 1 pA, for ties only: the rule decides at half an LSB above the reference, so it ends on the code just below the first one more than 125 nA high, which is the nearest; where two codes sit at exactly -125 and +125 nA both are nearest, and the floating-point sums can split such a tie either way |
+| release_1ps_before_edge, release_on_edge, release_1ps_after_edge | reset released 1 ps before, on, and 1 ps after a p1b edge: cal_done 39 periods after that edge when the edge sees the release, 40 when it does not (either on the edge); the first edge that sees it changes only step[0] and cal_en; nearest code |
+| reset_in_bit_trials, reset_in_tracking, reset_pulse_no_edge, reset_after_done | reset pulled low after 6, 25, 20 and 45 edges (a 2 ns pulse with no edge in the third): reset state at once, code 16 for the three set-up edges after release, 40 edges, nearest code for a new untrimmed error |
+| cmp_stuck_high, cmp_stuck_low | code 0 and code 31 at edge 40, cal_en low, the code held 50 edges with cmp stuck and 50 with it toggling |
+| tracking_noise_window, tracking_noise_low_end, tracking_noise_high_end | seeded model noise (seeds 1, 2, 3): 400 power-ups over the window at 80 nA per decision, 100 at 1 uA near each end (positions 32 and 0 tried about 1100 times each); every edge against the reference, the final code against the floor of the mean of the 32 positions the bench recorded |
+
+`logic_reset` (row logic_reset, tests/logic/tb_reset.sv) starts clk, rst_n and cmp at x, pulls
+rst_n low, and counts the X or Z bits of trim, cal_en and cal_done at twelve points: in reset with
+clk and cmp unknown, after three p1b edges in reset, and after the first six edges after release
+with cmp known (`unknown_outputs = N`).
+
+`signoff sim signoff/s2i_sh.toml logic --out build/logic` and `... logic_reset --out
+build/logic_reset` at commit f0026a5: failures = 0 (13 cases, all PASS) in 17.7 s wall, and
+unknown_outputs = 0 in 1.0 s, with the machine's other runs at a load of about 5 on eight cores.
+The logic fault tests/faults/logic_mean_before_last.patch (the mean taken before the last
+position is added) fails 8 of the 13 cases (tests/test_logic.py runs it).
+
 ## Commands
 
 ```
@@ -232,6 +266,7 @@ make picture    # doc/s2i_core_layout.png from that GDS
 make sim        # the whole bench once at the typical corner (no Monte Carlo samples)
 make test       # venv, d_cosim build, layout, lint, pytest, then signoff run of every configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of crossings/crossings.toml, outside CI
+make logic      # the two logic benches outside signoff (tests/logic/run_logic.py)
 ```
 
 `make test` is what CI runs (.ci/run). It needs `signoff`, the project's sign-off tool, which runs
@@ -261,6 +296,8 @@ with the extracted core's coupling capacitors), noise, startup and cmp_stab on c
 | startup | 6 s | 3 | 0.3 min |
 | cmp_stab | 1.3 s | 3 | 0.1 min |
 | cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
+| logic (Icarus) | 17.7 s wall (`signoff sim`, commit f0026a5) | 1 (no corner) | not yet measured in CI |
+| logic_reset (Icarus) | 1.0 s wall (`signoff sim`, commit f0026a5) | 1 (no corner) | not yet measured in CI |
 | DRC, LVS, extraction, layout fault | 10 s | 1 | 0.2 min |
 | model (five decks at once; the sine deck sets the time) | 655 s wall with the three corners and other runs sharing eight cores (build/mb_tt) | 3 | not yet measured in CI |
 | all | | 67 | 63.4 min |

@@ -13,6 +13,14 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
 - **Lint error from a comment.** Verilator reported BADVLTPRAGMA because a `//` comment began with
   the tool's name. The comment was reworded.
 
+## Logic benches
+
+- **Reference checked before the reset.** The first full run of tests/logic/tb_logic.sv failed
+  reset_in_bit_trials at "edge 0 after release": the bench's reference of the rule was switched
+  on while the search still held cal_done from the case before, and compared the finished search
+  with a reset reference at the next edge. The reference is now armed by the reset that starts
+  each case. The search itself was not at fault.
+
 ## Phase drivers
 
 - **Near-gap between Sin and Sdmp.** With feedback taken straight from the lines, the higher gate
