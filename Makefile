@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare
+.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare flow
 
 all: cosim layout
 
@@ -44,6 +44,13 @@ lint:
 	verilator --lint-only -Wall rtl/s2i_cal.sv
 	verilator --lint-only -Wall --top-module s2i_cal_cosim $(COSIM_SOURCES)
 	yosys -q -p "read_slang rtl/s2i_cal.sv; synth -top s2i_cal"
+
+# DIGITAL FLOW OF THE TRIM SEARCH
+# rtl/s2i_cal.sv through the stock ORFS flow on sky130hd under build/flow (flow/config.mk); prints
+# the worst setup and hold slack of its slow and fast corners and the route violations. The same
+# script is the command bench flow.
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # REAL-NUMBER MODEL
 # model/README.md: the stream bench runs through model/run_stream.sh; model-cal runs the

@@ -95,7 +95,7 @@ run (signoff labels the rows "on the schematic" because five of the six blocks a
 | model_thd_agreement (model bench; see Model bench) | at most 3 dB | 0.95 dB | 0.36 dB | 0.80 dB | met in `signoff sim` runs |
 | model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.6 dB | missed, printed: the held noise |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | | | | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_route_violations (flow bench; see Digital flow) | at least 0 ns, at least 0 ns, at most 0 | 4.13 ns, 0.091 ns, 0 | | | met in `signoff sim` runs |
 
 ![s2i_core as drawn](doc/s2i_core_layout.png)
 
@@ -208,6 +208,57 @@ from one cycle to the next at the same input (the transient's own accuracy at re
 The first sample after a step carries 1.6e-3 to 3.1e-3 of it at tt, depending on the step
 (model_fit.txt in the run folder); the model takes one k_prev.
 
+## Digital flow of the trim search
+
+`flow` is a command bench (flow/run_flow.py; `make flow` runs the same script). It takes
+rtl/s2i_cal.sv through the stock OpenROAD flow (ORFS, $FLOW_HOME) on sky130hd with the design
+configuration flow/config.mk, under build/flow, nothing written under $FLOW_HOME:
+`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow FLOW_VARIANT=base
+NUM_CORES=2 finish`, from a clean folder each run. Synthesis reads the SystemVerilog through the
+flow's own slang frontend (SYNTH_HDL_FRONTEND = slang: Yosys' built-in read_slang). The flow stops
+after the final report and the merged GDS; the flow's `make lvs` fails as installed and is not
+run, and no step before it needs it.
+
+- Corners: CORNERS = slow fast, timed and repaired together. slow is
+  sky130_fd_sc_hd__ss_n40C_1v60 (nearest the project's slow_cold; at 1.6 V the cells are slower
+  at -40 C than at 100 C: inv_1 0.082 against 0.068 ns in the same table entry), fast is
+  sky130_fd_sc_hd__ff_n40C_1v95. HOLD_SLACK_MARGIN 0.1 ns.
+- Constraints (flow/s2i_cal.sdc): clk 40 ns (p1b), 0.2 ns uncertainty, 5 % derate early and late.
+  cmp: input delay 80 % (32 ns) max and 70 % (28 ns) min, since the comparator's latch samples
+  at p2's fall, 29.5 ns after p1b's rise. trim, cal_en, cal_done: output delay 80 % (32 ns) max,
+  so each is at the analog blocks 8 ns after the edge, before p1b falls and the output phase
+  begins; 0 min. rst_n is asynchronous: its release is bounded to 10 ns at every register
+  (set_max_delay with its hold check removed, reasons in the SDC). Drivers: the comparator's
+  dfrtn_1 on cmp, clkbuf_4 on clk, buf_2 on rst_n; loads 10 fF on trim and cal_done, 40 fF on
+  cal_en (the inputs it drives in s2i_cmp and s2i_drv).
+- Port delays count from the built tree's mean clock arrival (/opt/signoff/sdc.tcl): the tree's
+  own repair is skipped (SKIP_CTS_REPAIR_TIMING = 1) and flow/post_cts.tcl sources the SDC
+  again with the tree built, then repairs timing and legalises.
+- Floorplan: die 80 x 80 um, core 70 x 70 um; synthesis gives 211 cells (30 registers,
+  2040 um2), the routed block 51 % utilisation with its clock and hold buffers.
+- Figures: flow/final_slack.tcl (POST_FINAL_REPORT_TCL) writes each corner's worst setup and
+  hold slack on the final database into reports/.../6_corner_slack.rpt; the script prints the
+  worst of the two corners, checked against the final report's own worst slack
+  (logs/.../6_report.json), and the detailed router's violations (reports/.../5_route_drc.rpt,
+  checked against logs/.../5_2_route.json). A failed step, a missing report or an unparsed line
+  exits non-zero with no figure. tests/test_flow.py tests the parsing.
+
+Figures of `signoff sim signoff/s2i_sh.toml flow --out build/flow_sim` at commit ce3b9d4, two
+OpenROAD threads, about 2 minutes of wall time (121-123 s):
+
+| figure | slow | fast | printed |
+|---|---|---|---|
+| setup slack (cmp to trim[0] at slow) | 4.129 ns | 6.800 ns | setup_slack_ns = 4.1292 |
+| hold slack (sum[6] to itself at fast) | 0.775 ns | 0.091 ns | hold_slack_ns = 0.0912 |
+| detailed-route violations | | | route_violations = 0 (antenna: 0 nets) |
+
+The worst register-to-register setup path has 31 ns of slack; the setup figure is the cmp input,
+which arrives 32 ns into the cycle. Not done: LVS and a GDS DRC of the routed block (the flow's
+`make lvs` fails as installed), timing by signoff's own extraction (the rows are judged on the
+flow's figures), and power.
+
+![s2i_cal routed on sky130hd](doc/s2i_cal_layout.png)
+
 ## Real-number model and trim search
 
 model/ holds the real-number model of the cell (model/s2i_sh.sv: the held output and the
@@ -232,6 +283,7 @@ make picture    # doc/s2i_core_layout.png from that GDS
 make sim        # the whole bench once at the typical corner (no Monte Carlo samples)
 make test       # venv, d_cosim build, layout, lint, pytest, then signoff run of every configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of crossings/crossings.toml, outside CI
+make flow       # rtl/s2i_cal.sv through ORFS on sky130hd under build/flow; prints the flow bench's figures
 ```
 
 `make test` is what CI runs (.ci/run). It needs `signoff`, the project's sign-off tool, which runs

@@ -302,3 +302,13 @@ loads). The first two states were not committed; the third is the script of comm
   error up by about 340 nA at slow_cold and 460 nA at fast_hot (+170 and +479 nA), inside the trim
   window; the function error went to 644 nA at slow_cold and 288 nA at fast_hot (`signoff sim
   ... whole --corner C --samples 0`, with the 40-cycle search).
+
+## Digital flow of the trim search
+
+- **Per-corner slack command missing.** The first flow run stopped in the final report:
+  `invalid command name "sta::worst_slack_corner"` (flow/final_slack.tcl, ORFS with OpenROAD
+  26Q2). This OpenSTA names corners scenes; its `sta::worst_slack -corner NAME -max|-min` gives
+  each corner's worst slack, and flow/final_slack.tcl uses it.
+- **First floorplan too small.** A 60 um die (50 um core, 2500 um2) was set before synthesis
+  gave 2040 um2 of cells, 82 % before buffers. The die is 80 um (70 um core) before the first
+  placement: 51 % utilisation routed.
