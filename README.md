@@ -257,6 +257,9 @@ which arrives 32 ns into the cycle. Not done: LVS and a GDS DRC of the routed bl
 `make lvs` fails as installed), timing by signoff's own extraction (the rows are judged on the
 flow's figures), and power.
 
+The picture is the flow's own final routing image (reports/.../final_routing.webp.png of that
+run), reduced to 600 pixels with ImageMagick.
+
 ![s2i_cal routed on sky130hd](doc/s2i_cal_layout.png)
 
 ## Real-number model and trim search
