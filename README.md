@@ -243,8 +243,8 @@ run, and no step before it needs it.
   checked against logs/.../5_2_route.json). A failed step, a missing report or an unparsed line
   exits non-zero with no figure. tests/test_flow.py tests the parsing.
 
-Figures of `signoff sim signoff/s2i_sh.toml flow --out build/flow_sim` at commit ce3b9d4, two
-OpenROAD threads, about 2 minutes of wall time (121-123 s):
+Figures of `signoff sim signoff/s2i_sh.toml flow --out build/flow_sim` at commits ce3b9d4 and
+fb7ce9e (the same figures both times), two OpenROAD threads, 95-123 s of wall time:
 
 | figure | slow | fast | printed |
 |---|---|---|---|
