@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare logic flow
+.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare logic flow plots
 
 all: cosim layout
 
@@ -35,6 +35,13 @@ layout: $(BUILD)/layout/s2i_core.gds
 
 $(BUILD)/layout/s2i_core.gds: layout/s2i_core.py
 	$(PYTHON_EXE) layout/s2i_core.py $@
+
+# the datasheet's curves (doc/fig_*.png, committed) from a signoff run's spec folder:
+# make plots PLOT_SPEC=build/signoff/s2i_sh/spec PLOT_RUN="CI run of commit X"
+PLOT_SPEC ?= $(BUILD)/signoff/s2i_sh/spec
+PLOT_RUN  ?= signoff run in $(PLOT_SPEC)
+plots: venv
+	$(VENV)/bin/python doc/plots.py $(PLOT_SPEC) "$(PLOT_RUN)"
 
 # the README's picture of the drawn core (committed; remade by hand after a layout change)
 picture: $(BUILD)/layout/s2i_core.gds
