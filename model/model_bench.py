@@ -19,6 +19,9 @@ At the corner signoff gives it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
      each parameter in a readable unit.
 The decks run one after the other, one ngspice thread, as signoff counts the bench as one job.
 Any failed simulation, missing log line or failed measure exits non-zero.
+
+With --dac it runs benches/model_dac.sp alone and prints the trim DAC's fitted bit weights
+(w0_na .. w4_na): the short bench model_dac, which the row trim_lsb and its fault use.
 """
 
 import math
@@ -203,7 +206,31 @@ def figures(params, side, thd_transistor, sndr_transistor, thd_model, sndr_model
     return "\n".join(f"{name} = {value:{form}}" for name, value, form in lines)
 
 
+def dac_only():
+    """The trim DAC's bit weights alone, from benches/model_dac.sp."""
+    try:
+        header, netlist, directory = environment()
+        text = spice.run("model_dac", DECKS["model_dac"], header, netlist, directory)
+        dac = fit.parse_held(text, fit.DAC_ALL, "model_dac")
+        weights, _, dac_rms = fit.fit_dac(dac)
+        lines = [(f"w{b}_na", weights[f"w{b}"] * 1e9) for b in range(5)]
+        lines.append(("dac_fit_rms_na", dac_rms * 1e9))
+        for name, value in lines:
+            if not math.isfinite(value):
+                raise BenchError(f"figure {name} is not finite")
+    except (BenchError, spice.SpiceError, fit.FitError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(f"{name} = {value:.3f}" for name, value in lines))
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["--dac"]:
+        return dac_only()
+    if sys.argv[1:]:
+        print(f"model_bench: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        return 1
     start = time.monotonic()
     try:
         header, netlist, directory = environment()
