@@ -17,13 +17,14 @@ At the corner signoff gives it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
   5. prints the figures: thd_dbc (model), thd_transistor_dbc, thd_delta_db, sndr_db,
      cal_fail_ppm (share of power-ups whose trimmed error exceeds 200 nA), cal_cycles_worst and
      each parameter in a readable unit.
-The decks run one after the other, one ngspice thread, as signoff counts the bench as one job.
+The five decks run at once, one ngspice thread each (five threads for one signoff job).
 Any failed simulation, missing log line or failed measure exits non-zero.
 
 With --dac it runs benches/model_dac.sp alone and prints the trim DAC's fitted bit weights
 (w0_na .. w4_na): the short bench model_dac, which the row trim_lsb and its fault use.
 """
 
+import concurrent.futures
 import math
 import os
 import sys
@@ -73,16 +74,23 @@ def environment():
 
 
 def run_decks(header, netlist, directory):
-    """Each deck's log and run time, one deck after the other."""
+    """Each deck's log and run time. The five decks run at once, one ngspice thread each, so
+    that the bench takes about as long as its sine deck."""
     logs, times, errors = {}, {}, []
-    for name in DECKS:
+
+    def one(name):
         start = time.monotonic()
-        try:
-            logs[name] = spice.run(name, DECKS[name], header, netlist, directory)
-        except spice.SpiceError as error:
-            errors.append(str(error))
-            continue
-        times[name] = time.monotonic() - start
+        text = spice.run(name, DECKS[name], header, netlist, directory)
+        return name, text, time.monotonic() - start
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+        futures = [pool.submit(one, name) for name in DECKS]
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                name, text, seconds = future.result()
+                logs[name], times[name] = text, seconds
+            except spice.SpiceError as error:
+                errors.append(str(error))
     if errors:
         raise BenchError("; ".join(errors))
     return logs, times
