@@ -17,7 +17,8 @@ At the corner signoff gives it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
   5. prints the figures: thd_dbc (model), thd_transistor_dbc, thd_delta_db, sndr_db,
      cal_fail_ppm (share of power-ups whose trimmed error exceeds 200 nA), cal_cycles_worst and
      each parameter in a readable unit.
-The five decks run at once, one ngspice thread each (five threads for one signoff job).
+The decks run in two lanes at once, one ngspice thread each: the sine deck, and the four
+block decks one after the other (two threads for one signoff job).
 Any failed simulation, missing log line or failed measure exits non-zero.
 
 With --dac it runs benches/model_dac.sp alone and prints the trim DAC's fitted bit weights
@@ -73,24 +74,29 @@ def environment():
     return [Path(os.environ[name]) for name in names]
 
 
+LANES = [["sine"], ["model_dc", "model_dac", "cmp_threshold", "noise"]]
+
+
 def run_decks(header, netlist, directory):
-    """Each deck's log and run time. The five decks run at once, one ngspice thread each, so
-    that the bench takes about as long as its sine deck."""
+    """Each deck's log and run time. Two lanes at once, one ngspice thread each: the sine deck
+    alone, and the four block decks one after the other, which together take about as long."""
     logs, times, errors = {}, {}, []
 
-    def one(name):
-        start = time.monotonic()
-        text = spice.run(name, DECKS[name], header, netlist, directory)
-        return name, text, time.monotonic() - start
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
-        futures = [pool.submit(one, name) for name in DECKS]
-        for future in concurrent.futures.as_completed(futures):
+    def lane(names):
+        for name in names:
+            start = time.monotonic()
             try:
-                name, text, seconds = future.result()
-                logs[name], times[name] = text, seconds
+                logs[name] = spice.run(name, DECKS[name], header, netlist, directory)
             except spice.SpiceError as error:
                 errors.append(str(error))
+                continue
+            times[name] = time.monotonic() - start
+
+    if sorted(sum(LANES, [])) != sorted(DECKS):
+        raise BenchError("the lanes do not hold every deck once")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(LANES)) as pool:
+        for future in [pool.submit(lane, names) for names in LANES]:
+            future.result()
     if errors:
         raise BenchError("; ".join(errors))
     return logs, times

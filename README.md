@@ -151,7 +151,7 @@ doc/design_review.rst. signoff/pending holds every open item; CI prints it.
 ## Model bench
 
 `model` is a command bench (model/model_bench.py). At its corner it runs five decks on the
-transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, all five at once, one thread each:
+transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in two lanes of one thread (the sine deck beside the other four, one after the other):
 benches/model_dc.sp (code 16 held through kit buffers, the input on nine levels from 25 to 75 uA
 for six cycles each, each level entered and left by a step in phase 2), benches/model_dac.sp
 (input at midscale, codes 16, 17, 18, 20, 24, 0, 31, 15, 16), cmp_threshold, noise and sine. It

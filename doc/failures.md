@@ -320,3 +320,10 @@ loads). The first two states were not committed; the third is the script of comm
 - **First floorplan too small.** A 60 um die (50 um core, 2500 um2) was set before synthesis
   gave 2040 um2 of cells, 82 % before buffers. The die is 80 um (70 um core) before the first
   placement: 51 % utilisation routed.
+- **Operating point of the settle deck at slow_cold.** With Sf at 2 um, the second run of the
+  settle deck (input at 75 uA from time zero) found no operating point at slow_cold in the main
+  configuration: gmin and source stepping failed (CI run of commit a6b7c15; the core's
+  configuration, with the kit cells extracted, solved it). More iterations, more stepping and a
+  smaller gmin did not help (scratch copies of that run). The input now starts at 50 uA and
+  reaches its first level 1 ns later, so both operating points are solved at midscale: 0.021 % at
+  slow_cold in a scratch copy of that run.

@@ -1,0 +1,122 @@
+# s2i_sh datasheet: self-calibrating S2I switched-current sample-and-hold, SKY130
+
+s2i_sh is the current memory at the front of switched-current converters and filters on digital
+chips: it samples a 25-75 uA input current at 25 MHz and delivers the held sample, inverted about
+the 50 uA midscale, to the next switched-current cell. The memory is a two-step coarse/fine (S2I)
+cell of nfet_01v8_lvt devices with plain NMOS switches; a power-up search trims a 5-bit current
+(250 nA LSB) so that the held output at midscale equals a reference current. Process: SKY130,
+1.8 V devices only. The memory core (s2i_core) is drawn and extracted; the other analog blocks
+are schematics with estimated wire loads; the search is synthesisable SystemVerilog, routed by the
+kit's stock OpenROAD flow.
+
+Every figure below names its run. Unless a line says otherwise, it is from the CI run of commit
+@RUN@ (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
+signoff/s2i_sh.toml), simulated with the extracted core at three corners: tt (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C).
+
+## Block diagram
+
+```
+                 vdd                                   vdd            vdd
+                  | J = 50 uA, cascoded PMOS            | Io 95 uA      | trim DAC 0-7.75 uA
+                  v                                     v               v
+ iin --[Sin p1]--> X --[NMOS cascode, So on /p1]------> Y <-------------+
+  \--[Sdmp /p1]--> in-dump                              |
+          +-----------+-----------+                     +-- PMOS cascode --+--[p2 & !cal]--> iout --> next cell
+       [Sc p1a]   Mc coarse   Mf fine   [Sf p1b]                           +--[p2 & cal]---> C --> TIA comparator --> cmp
+          gc -- gate of Mc    gate of Mf -- gf --[Sr p1a]-- vref_f          +--[/p2]--------> out-dump
+                                                   C <--[p2 & cal]-- common-gate NMOS <-- iref pin (50 uA drawn by the user)
+```
+
+In phase 1 the input and the 50 uA source J meet at X: the coarse memory Mc samples through Sc
+(p1a), then the fine memory Mf takes Mc's remaining error at a nearly constant current through Sf
+(p1b), so the signal-dependent switch charge is squeezed and what is left is almost all DC. In
+phase 2 the held current leaves through the output stage: Io (95 uA) plus the trim DAC less the
+memory's current, to the next cell, or during calibration to the comparator node C, where it
+meets the reference drawn at iref. The search s2i_cal (rtl/s2i_cal.sv) reads the comparator once
+a cycle and sets the trim code.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V |
+| iin | current in | 25-75 uA into the pin |
+| iout | current out | 100 uA - iin, out of the pin into the next cell, in phase 2 |
+| iref | current | 50 uA drawn out of the pin by the user, all the time; the pin sits at 0.38-0.49 V in calibration and 0.64-1.16 V otherwise |
+| ibias | current in | 10 uA into the pin |
+| p1, p1a, p1b, p2 | clock in | phases, 40 ns period |
+| cal_en, trim4..trim0 | in | from s2i_cal: calibration in progress, trim code |
+| cmp | out | to s2i_cal: 1 when the output is above the reference |
+
+s2i_cal: clk (p1b), rst_n (asynchronous, active low), cmp in; trim[4:0], cal_en, cal_done out.
+Code 16 in reset.
+
+## Timing
+
+| phase | high from (ns) | to (ns) | switches |
+|---|---|---|---|
+| p1 | 0.5 | 19.5 | Sin; Sdmp and So on its complement |
+| p1a | 1.0 | 9.5 | Sc, Sr |
+| p1b | 10.0 | 19.0 | Sf; s2i_cal's clock edge |
+| p2 | 20.5 | 39.5 | output to iout, or to C during calibration; out-dump on its complement |
+
+Power-up: hold s2i_cal in reset for at least 10 us from the start of the supply ramp (Io's
+precision chain and the trim DAC's gate line settle within 8.5 us of a 1 us ramp: row
+bias_startup). After release the search takes 40 cycles (1.6 us): three set-up cycles, five
+single-shot bit trials, then 32 up/down tracking trials whose mean is the final code; cal_done
+then rises and the code holds until the next reset. The trim does not follow later changes of
+supply or temperature (open item trim_drift): recalibrate after such a change.
+
+## Electrical characteristics
+
+@TABLE@
+
+## Curves
+
+All from the CI run of commit @RUN@ (made by `make plots`, doc/plots.py, from that run's folders).
+
+![held error](fig_held_error.png)
+
+Held error at code 16 (untrimmed) against the input, at the three corners: the steady samples of
+the model bench's DC deck and the cubic the model fits to them. The trim removes the offset at
+midscale; the slope and curvature remain (rows function and thd).
+
+![spectrum](fig_spectrum.png)
+
+Spectrum of the sine test's 128 held samples (25 uA at 585.9375 kHz on 50 uA, 3 cycles), in reset
+at code 16, relative to the tone.
+
+![trim code](fig_trim_code.png)
+
+Trim code cycle by cycle through a calibration (whole deck, input at 50 uA): reset is released at
+cycle 4; the bit trials run to cycle 12, then the tracking trials dither about the crossing and
+the final code is their mean.
+
+![settling](fig_settle.png)
+
+The current into the next cell through a 25 to 75 uA output step, against its final value, with
+phase 2 held on after the phase; the dashed line is where the next cell's fine switch opens.
+
+![s2i_core](s2i_core_layout.png)
+
+The drawn core (layout/s2i_core.py; 56.3 x 37.3 um, 2100 um2): the source row in its n-well and
+ntap ring at the top; the memory row (five coarse and five fine units interdigitated, shorted
+dummies at the ends) in its ptap guard ring below, the switches beside the gates they serve, and
+the input switches and in-dump at the bottom behind a vss shield.
+
+## The model and its use
+
+model/s2i_sh.sv is a real-number SystemVerilog model of the cell, one held output per clock:
+a cubic held error in the input, the settling residue of the previous sample and the input's move
+during the hold, the trim DAC by code, the comparator's effective threshold and path difference,
+and the held noise as two seeded Gaussian parts. The model bench (bench model) fits its parameters
+at each corner from transistor decks (model/README.md, README's Model bench), checks its THD
+against the transistors' sine test (row model_thd_agreement) and runs the long records: the SNDR
+test and the calibration statistics (cal_fail_ppm). Use it for system simulation of a converter
+or filter built from s2i_sh, with the parameter file of the corner (written by the model bench
+into its run folder as s2i_sh.params).
+
+## Open items
+
+@OPEN@
