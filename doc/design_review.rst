@@ -189,15 +189,14 @@ Runs named here:
        0.1 %, and 0.101 % with Cx raised from 20 to 40 fF or 0.105 % with Cgc and Cgf at 10 fF
        (scratch copies of the settle deck at slow_cold)
      - major
-     - the drawn core keeps x's wiring at 17.6 fF (drain columns contacted under the x bus
-       only); no change to the fine loop yet
+     - Sf widened from 1.5 to 2 um (schematic and layout): the next cell's fine loop, which set
+       the end-of-phase error, settles faster. On the first extracted core the row read 0.105 %
+       at slow_cold in signoff/s2i_core.toml (commit ba8f61c); copies of that run read 0.055 %
+       with Sc at 2 um and 0.020 % with Sf at 2 um
      - settle and core_settling on the extracted core, every corner, both at reltol 1e-4
-     - open: 0.105 % at slow_cold in signoff/s2i_core.toml (commit ba8f61c, the phase drivers'
-       kit cells extracted), 0.099 % in signoff/s2i_sh.toml (CI 89ab2e8). Scratch copies of
-       that run with wiring capacitors deleted from the extracted netlist read 0.048 % with none,
-       0.073 % without gc's and gf's 24 fF to vss (their straps), 0.095 % without x's; the held
-       gates' wiring load is the lever, or the faster fine loop (signoff/pending:
-       s2i_core:spec:core_settling)
+     - closed: core_settling 0.030 / 0.020 / 0.054 % at tt / slow_cold / fast_hot (signoff run
+       of signoff/s2i_core.toml on commit ec3f528); the untrimmed error moved up by 340-460 nA,
+       inside the window
    * - R17
      - whole reads the untrimmed error at cycle 3, in reset, before the memories have converged
        from the operating point: at fast_hot gc still moves 1.2 mV a cycle there, and the code-16
