@@ -35,10 +35,10 @@ rl1b sl1b lp1b 100
 rrst rst_n 0 100
 
 * NORTON SOURCES AT THE PINS
-* The input starts at 50 uA and reaches ifirst 1 ns later, so that both runs' operating points are
+* The input starts at 50 uA and reaches ifirst 5 ns later, so that both runs' operating points are
 * solved at midscale: at slow_cold with the input at 75 uA the operating point failed (gmin and
 * source stepping), in the CI run of commit a6b7c15.
-iin 0 nin pwl(0 50u 1n {ifirst} 105n {ifirst} 106n {isecond})
+iin 0 nin pwl(0 50u 5n {ifirst} 105n {ifirst} 106n {isecond})
 rin nin 0 20meg
 cin nin 0 100f
 vmin nin iin 0

@@ -19,6 +19,7 @@ Runs named here:
   CI 1c29f06); with `--samples 10` for mismatch.
 - **crossings 059ac64**: `make crossings` on commit 059ac64 (doc/crossings.md).
 - **CI 89ab2e8**: `.ci/run` on a clean clone of commit 89ab2e8, every bench on the extracted core.
+- **CI 77b051b**: the same on commit 77b051b, with the 40-cycle search and the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -123,10 +124,11 @@ Runs named here:
        (model/README.md)
      - model bench: cal_fail_ppm at every corner (20 000 power-ups on the fitted parameters);
        whole: calibration_cycles (40)
-     - open: 1040 ppm at 110 nA with no offset, 8260 ppm with a 34 nA decision offset (model
-       comparison, 200 000 power-ups a point), 10100 ppm on the slow_cold fit (117 nA held noise,
-       thr - path = 34 nA); one in a thousand needs less decision noise or offset than the cell
-       has (signoff/pending: decision_noise)
+     - open: 3550 / 4600 / 3500 ppm at tt / slow_cold / fast_hot on each corner's fitted
+       parameters (model bench, CI run of commit 77b051b); 1040 ppm at 110 nA with no offset and
+       8260 ppm with a 34 nA decision offset in the comparison (200 000 power-ups a point); one
+       in a thousand needs less decision noise or offset than the cell has (signoff/pending:
+       decision_noise)
    * - R10
      - the iref Norton shunt adds +23 to 33 nA that nothing cancels
      - major

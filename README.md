@@ -67,35 +67,46 @@ row bias_startup). Calibration must not start on unsettled bias.
 
 Every figure below is on the extracted core: s2i_core is drawn by layout/s2i_core.py and cleared
 by DRC (KLayout and Magic) and LVS (netgen); each bench simulates its capacitance-only extraction,
-with the other blocks as schematics carrying their estimated wire loads. Each figure comes from the
-CI run of commit 89ab2e8 (`.ci/run` on a clean clone with an empty HOME, which runs `make test`:
+with the other blocks as schematics carrying their estimated wire loads. The figures come from the
+CI run of commit 77b051b (`.ci/run` on a clean clone with an empty HOME, which runs `make test`:
 `signoff run` on signoff/s2i_core.toml and signoff/s2i_sh.toml; reports in build/signoff/NAME/),
-unless a row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C),
-fast_hot (ff, 1.98 V, 85 C). The datasheet's table is build/signoff/s2i_sh/spec/table.md of that
-run (signoff labels the rows "on the schematic" because five of the six blocks are not drawn).
+unless a row names another run. That run failed on one item: the settle deck's second run at tt
+stopped on "timestep too small" after its input had been given a 1 ns ramp from midscale for the
+operating point at slow_cold; the deck now ramps in 5 ns (doc/failures.md), and the settling
+figures come from copies of that run's decks with the 5 ns ramp. Corners:
+tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C). The datasheet
+(doc/datasheet.md) has the table of every row; signoff labels the rows "on the schematic" because
+five of the six blocks are not drawn.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 332 nA | | | met |
-| function | at most 1000 nA | 332 nA | 611 nA | 241 nA | met |
-| dc_error_trimmed | at most 200 nA | 122 nA | 145 nA | 61.9 nA | met |
-| dc_error_untrimmed (stretch) | none | -175 nA | -168 nA | +19 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 195 nA (-40 C); 40 samples 3-195 nA | | met |
-| calibration_cycles | at most 40 | 8 | 8 | 8 | met |
-| thd | at most -46 dBc | -65.2 dBc | -55.2 dBc | -67.7 dBc | met |
-| supply_current | at most 500 uA, tt | 394 uA | | | met |
-| settling | at most 0.1 % | 0.024 % | 0.099 % | 0.055 % | met, 1 % margin at slow_cold (design review R16) |
-| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 113 nA | missed, printed |
+| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 350 nA | | | met |
+| function | at most 1000 nA | 350 nA | 644 nA | 288 nA | met |
+| dc_error_trimmed | at most 200 nA | 22.6 nA | 9.6 nA | 26.3 nA | met |
+| dc_error_untrimmed (stretch) | none | +224 nA | +170 nA | +479 nA | printed |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 164 nA (-40 C); 40 samples 1-164 nA | | met |
+| calibration_cycles | at most 40 | 40 | 40 | 40 | met |
+| thd | at most -46 dBc | -64.7 dBc | -57.0 dBc | -65.9 dBc | met |
+| supply_current | at most 500 uA, tt | 395 uA | | | met |
+| settling (copies of that run's decks with the 5 ns ramp that the deck now has) | at most 0.1 % | 0.030 % | 0.020 % | 0.051 % | met |
+| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 111 nA | missed, printed |
 | comparator_stability | at least 45 deg | 86.6 deg | 74.3 deg | 88.7 deg | met |
-| dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 87.5 nA | | met |
-| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 91.1 nA | met |
+| model_thd_agreement (model bench) | at most 3 dB | 1.03 dB | 0.95 dB | 0.06 dB | met |
+| model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.8 dB | missed, printed: the held noise |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | 4.13 ns, 0.091 ns, 0 | | | met |
+| dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 52.1 nA | | met |
+| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 71.2 nA | met |
 | bias_startup (project row: start-up from a 1 us supply ramp) | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
-| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.020 % | **0.105 %** | 0.051 % | missed at slow_cold, pending (design review R16); run of commit ba8f61c at reltol 1e-4 with the phase drivers' kit cells extracted (CI 89ab2e8 ran that configuration at the default reltol: 0.078 %) |
-| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | passed; area 2100 um2 (56.3 x 37.3 um); the configuration is SIGNOFF OPEN on core_settling |
-| model_thd_agreement (model bench; see Model bench) | at most 3 dB | 0.95 dB | 0.36 dB | 0.80 dB | met in `signoff sim` runs |
-| model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.6 dB | missed, printed: the held noise |
-| logic_bench, logic_reset (see Logic benches) | 0 | 0, 0 | | | met in `signoff sim` runs of commit f0026a5 |
-| flow_setup_slack, flow_hold_slack, flow_route_violations (flow bench; see Digital flow) | at least 0 ns, at least 0 ns, at most 0 | 4.13 ns, 0.091 ns, 0 | | | met in `signoff sim` runs |
+| trim_lsb (project row: the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 248.9 nA | | | met |
+| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.030 % | 0.019 % | 0.053 % | met |
+| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; area 2100 um2 (56.3 x 37.3 um) |
+
+Calibration statistics on the model (model bench, calibration bench on each corner's fitted
+parameters, 20 000 power-ups, the untrimmed error spread evenly over the window, the whole held
+noise on every decision): 3550 / 4600 / 3500 ppm of power-ups trimmed beyond 200 nA at tt /
+slow_cold / fast_hot, worst trimmed error 248 / 264 / 248 nA, 40 cycles each. The goal of one in a
+thousand is not reached (signoff/pending: decision_noise).
 
 ![s2i_core as drawn](doc/s2i_core_layout.png)
 
@@ -115,10 +126,10 @@ less 100 uA. The trim window reaches untrimmed errors from -3.75 to +4.0 uA; its
 
 | | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
 |---|---|---|---|---|---|
-| core part | +1239 nA | +1418 nA | +1303 nA | mean +1391, sigma 66 nA | mean +982, sigma 57 nA |
-| source part | -1414 nA | -1586 nA | -1284 nA | mean -1686, sigma 352 nA | mean -1509, sigma 253 nA |
-| untrimmed error | -175 nA | -168 nA | +19 nA | -1017 to +162 nA, sigma 354 nA | -1068 to -151 nA, sigma 257 nA |
-| trimmed error | 122 nA | 145 nA | 61.9 nA | 8 to 195 nA, mean 67 nA | 3 to 155 nA, mean 51 nA |
+| core part | +1635 nA | +1765 nA | +1761 nA | mean +1729, sigma 81 nA | mean +1252, sigma 69 nA |
+| source part | -1411 nA | -1595 nA | -1282 nA | mean -1692, sigma 352 nA | mean -1504, sigma 255 nA |
+| untrimmed error | +224 nA | +170 nA | +479 nA | -752 to +535 nA, sigma 377 nA | -854 to +141 nA, sigma 276 nA |
+| trimmed error | 22.6 nA | 9.6 nA | 26.3 nA | 5 to 164 nA, mean 62 nA | 1 to 128 nA, mean 61 nA |
 
 The untrimmed figures are read in reset at cycle 3, before the memories have fully converged from
 the operating point (design review R17; signoff/pending: untrimmed_reading).
@@ -129,15 +140,15 @@ output current noise in phase 2 up to the next cell's fine-sample noise bandwidt
 
 | noise | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| frozen part | 79.2 nA | 79.7 nA | 78.7 nA |
-| hold part | 82.4 nA | 85.1 nA | 81.6 nA |
-| total | 114 nA | 117 nA | 113 nA |
-| noise bandwidth | 166 MHz | 221 MHz | 144 MHz |
+| frozen part | 79.4 nA | 80.3 nA | 78.8 nA |
+| hold part | 82.3 nA | 85.6 nA | 77.9 nA |
+| total | 114 nA | 117 nA | 111 nA |
+| noise bandwidth | 159 MHz | 218 MHz | 140 MHz |
 
 The stretch row is out of reach as the cell stands: at tt the memories' own channel noise in
 phase 2 is 58 nA of the hold part (Mf 42 nA, Mc 41 nA), Io 32 nA and J 27 nA, and the frozen part
 sits at the fine loop's thermal floor (design review R11); those parts were read on the schematic
-core of commit 9fea75d. The sine test's SNDR is 60.7, 53.8 and 61.8 dB at tt, slow_cold and
+core of commit 9fea75d. The sine test's SNDR is 60.3, 55.1 and 61.2 dB at tt, slow_cold and
 fast_hot.
 
 The comparator's effective threshold has no row; `signoff sim signoff/s2i_sh.toml cmp_threshold`
@@ -176,29 +187,27 @@ decision (cal_fail_ppm, cal_cycles_worst).
   its deviation being in thr.
 - sigma_frozen, sigma_hold: the noise bench's frozen_na and hold_na.
 
-Figures of `signoff sim signoff/s2i_sh.toml model --corner C --samples 0 --out build/mb_C` at
-commit c1aab01 (the three corners at once, with other simulations on the machine), before the
-40-cycle search was merged; no deck of the model bench runs the search (the sine deck holds it in
-reset at code 16), but the bench has not been run since:
+Figures of the model bench in the CI run of commit 77b051b:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| THD, transistors (sine deck) | -65.23 dBc | -55.17 dBc | -67.72 dBc |
-| THD, model | -66.18 dBc | -54.81 dBc | -68.52 dBc |
-| thd_delta_db | 0.95 dB | 0.36 dB | 0.80 dB |
-| SNDR, model, 4096 samples with noise | 43.50 dB | 42.96 dB | 43.60 dB |
-| SNDR, transistors (sine deck, no noise) | 60.75 dB | 53.78 dB | 61.81 dB |
-| e0 | -140.9 nA | -112.6 nA | +48.3 nA |
-| e1 | 0.01537 | 0.02684 | 0.01370 |
-| e2 | -38.6 /A | -141.0 /A | -28.9 /A |
-| e3 | 1.87e5 /A^2 | 8.95e5 /A^2 | 5.04e5 /A^2 |
-| k_prev | 2.66e-3 | 8.65e-3 | 3.59e-3 |
-| k_next | -3.51e-4 | -5.37e-4 | -4.41e-4 |
-| w0..w4 | 248, 501, 994, 1989, 3979 nA | 247, 493, 987, 1972, 3942 nA | 250, 499, 998, 1997, 3992 nA |
-| thr, path | -1.6, -10.3 nA | +11.0, -22.8 nA | +5.3, -15.1 nA |
-| sigma_frozen, sigma_hold | 79.2, 82.4 nA | 79.7, 85.1 nA | 78.7, 81.6 nA |
-| rms of the cubic fit | 3.3 nA | 3.7 nA | 3.7 nA |
-| step left after one, two cycles (not in the model) | 4.1e-4, 0.8e-4 | 15.3e-4, 2.6e-4 | 6.1e-4, 2.0e-4 |
+| THD, transistors (sine deck) | -64.75 dBc | -57.02 dBc | -65.91 dBc |
+| THD, model | -65.78 dBc | -56.08 dBc | -65.97 dBc |
+| thd_delta_db | 1.03 dB | 0.95 dB | 0.06 dB |
+| SNDR, model, 4096 samples with noise | 43.50 dB | 43.02 dB | 43.78 dB |
+| SNDR, transistors (sine deck, no noise) | 60.30 dB | 55.14 dB | 61.20 dB |
+| cal_fail_ppm (20 000 power-ups), worst trimmed error | 3550 ppm, 248 nA | 4600 ppm, 264 nA | 3500 ppm, 248 nA |
+| e0 | +256.6 nA | +224.0 nA | +511.3 nA |
+| e1 | 0.01516 | 0.02208 | 0.01401 |
+| e2 | -39.8 /A | -122.9 /A | -39.7 /A |
+| e3 | 5.77e5 /A^2 | -2.55e5 /A^2 | -2.5e3 /A^2 |
+| k_prev | 2.75e-3 | 9.10e-3 | 3.71e-3 |
+| k_next | -4.08e-4 | -4.69e-4 | -4.24e-4 |
+| w0..w4 | 249, 498, 996, 1990, 3978 nA | 247, 495, 989, 1979, 3954 nA | 249, 500, 999, 1996, 3992 nA |
+| thr, path | +4.8, -13.4 nA | +10.2, -11.1 nA | -1.1, -20.5 nA |
+| sigma_frozen, sigma_hold | 79.4, 82.3 nA | 80.3, 85.6 nA | 78.8, 77.9 nA |
+| rms of the cubic fit | 3.5 nA | 1.9 nA | 2.3 nA |
+| step left after one, two cycles (not in the model) | 4.5e-4, 1.2e-4 | 16.8e-4, 3.0e-4 | 6.4e-4, 0.9e-4 |
 
 The THD is the curve's: k_prev and k_next are linear in the input and make no harmonics, so the
 agreement rests on e2 and e3 from the steady samples. The steady samples scatter by about 3 nA
@@ -336,29 +345,33 @@ missing. The Python packages (numpy, scipy, pytest) are installed into .venv by
 
 ## Run times
 
-One-thread time of each bench at tt, measured by running the deck that signoff wrote (run.sp) on
-its own with ngspice on the CI machine, with at most two other simulations running: whole, sine
-and settle on the extracted core of commit 405ea59 (whole went from 34 s on the schematic to 51 s
-with the extracted core's coupling capacitors), noise, startup and cmp_stab on commit 1c29f06
-(startup: 3b84539):
+One-thread time of each bench at tt. whole, sine and settle were measured by running the deck that
+signoff wrote (run.sp) on its own with ngspice with at most two other simulations on the CI
+machine (whole on commit 77b051b's 1960 ns deck; sine and settle on the extracted core of commit
+405ea59); noise, startup and cmp_stab on commit 1c29f06 (startup: 3b84539); the model bench's
+decks, logic, logic_reset and flow as their own logs report them inside the CI run of commit
+77b051b, with eight or more simulations sharing eight cores (so high):
 
 | bench | one run at tt | runs in one CI run | sum |
 |---|---|---|---|
-| whole | 51 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 38.0 min |
+| whole (40-cycle search, 1960 ns) | about 150 s (298 s beside five other runs) | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | about 112 min |
+| model (two lanes: sine deck 700-740 s, block decks 710-740 s, in the CI run) | 740-760 s wall, two threads | 3 | about 75 min of thread time |
+| model_dac | 90-170 s | 1 (row at tt) + 1 in its fault | 4 min |
 | sine | 333 s | 3 | 16.7 min |
 | settle | 48 s | 9 (3 corners in each configuration, 3 in the settling fault) | 7.2 min |
 | noise | 18 s | 3 | 0.9 min |
 | startup | 6 s | 3 | 0.3 min |
 | cmp_stab | 1.3 s | 3 | 0.1 min |
-| cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
-| logic (Icarus) | 17.7 s wall (`signoff sim`, commit f0026a5) | 1 (no corner) | not yet measured in CI |
-| logic_reset (Icarus) | 1.0 s wall (`signoff sim`, commit f0026a5) | 1 (no corner) | not yet measured in CI |
+| logic, logic_reset (Icarus) | 18 s, 1 s | 1 each + the logic fault | 0.6 min |
+| flow (ORFS, two OpenROAD threads) | 95-123 s wall | 1 | 2 min |
 | DRC, LVS, extraction, layout fault | 10 s | 1 | 0.2 min |
-| model (five decks at once; the sine deck sets the time) | 655 s wall with the three corners and other runs sharing eight cores (build/mb_tt) | 3 | not yet measured in CI |
-| all | | 67 | 63.4 min |
+| cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
+| all | | 74 | about 220 min of thread time |
 
-The CI run of commit 89ab2e8 took 14 min 4 s of wall time on the build machine's eight cores
-(`signoff run -j 8`). The longest single runs are the three sine runs. On two cores the same run
-is estimated at 32 minutes (the one-thread sum halved). Both are within the budget of 30 minutes
-on eight cores and 100 minutes on two. The earlier CI run of commit 4630800 took 124 minutes on
-two simulations at once, with one whole run at 226 s.
+The CI run of commit 77b051b took 39 min 6 s of wall time on the build machine's eight cores
+(`signoff run -j 8`): over the aim of 30 minutes (signoff/pending: ci_time). The whole bench's 45
+runs are half of the thread time: the 40-cycle search made each run simulate 1960 ns instead of
+680 ns. signoff starts them first, and the model benches, the longest single runs, only once
+they are done, so the last 12 minutes run on a few cores. On two cores the run is estimated at
+110 minutes (the thread time halved), over the 100 minutes of the budget too. The CI run of
+commit 89ab2e8, with the 8-cycle search and no model bench, took 14 min 4 s.

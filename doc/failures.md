@@ -325,5 +325,8 @@ loads). The first two states were not committed; the third is the script of comm
   configuration: gmin and source stepping failed (CI run of commit a6b7c15; the core's
   configuration, with the kit cells extracted, solved it). More iterations, more stepping and a
   smaller gmin did not help (scratch copies of that run). The input now starts at 50 uA and
-  reaches its first level 1 ns later, so both operating points are solved at midscale: 0.021 % at
-  slow_cold in a scratch copy of that run.
+  reaches its first level 5 ns later, so both operating points are solved at midscale. With a
+  1 ns ramp the CI run of commit 77b051b passed slow_cold but stopped at tt on "timestep too
+  small" 50 ns into the second run; copies of that run's decks with a 5 ns ramp read 0.0296 /
+  0.0202 / 0.0514 % at tt / slow_cold / fast_hot, and with gear integration 0.0255 / 0.0209 /
+  0.0474 %; the deck keeps trapezoidal integration, as the other decks do.
