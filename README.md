@@ -210,12 +210,13 @@ Figures of the model bench in the CI run of commit 77b051b:
 | step left after one, two cycles (not in the model) | 4.5e-4, 1.2e-4 | 16.8e-4, 3.0e-4 | 6.4e-4, 0.9e-4 |
 
 The THD is the curve's: k_prev and k_next are linear in the input and make no harmonics, so the
-agreement rests on e2 and e3 from the steady samples. The steady samples scatter by about 3 nA
-from one cycle to the next at the same input (the transient's own accuracy at reltol 1e-4 and a
-0.5 ns step ceiling), which is the cubic fit's residual. The model's SNDR is the held noise's:
+agreement rests on e2 and e3 from the steady samples. The steady samples scatter from one cycle
+to the next at the same input (the transient's own accuracy at reltol 1e-4 and a 0.5 ns step
+ceiling), which is the cubic fit's residual of 1.9-3.5 nA in the table. The model's SNDR is the held noise's:
 114 nA rms against the 17.7 uA rms tone allow 43.8 dB, so the stretch row falls with held_noise.
-The first sample after a step carries 1.6e-3 to 3.1e-3 of it at tt, depending on the step
-(model_fit.txt in the run folder); the model takes one k_prev.
+The first sample after a step carried 1.6e-3 to 3.1e-3 of it at tt, depending on the step, in
+the model bench's first runs (commit c1aab01, model_fit.txt in the run folder); the model takes
+one k_prev.
 
 ## Digital flow of the trim search
 
