@@ -355,7 +355,7 @@ decks, logic, logic_reset and flow as their own logs report them inside the CI r
 
 | bench | one run at tt | runs in one CI run | sum |
 |---|---|---|---|
-| whole (40-cycle search, 1960 ns) | about 150 s (298 s beside five other runs) | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | about 112 min |
+| whole (40-cycle search, 1960 ns) | 298 s beside five other runs (not measured alone; about 150 s estimated from the 680 ns deck's 51 s) | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | about 112 min |
 | model (two lanes: sine deck 700-740 s, block decks 710-740 s, in the CI run) | 740-760 s wall, two threads | 3 | about 75 min of thread time |
 | model_dac | 90-170 s | 1 (row at tt) + 1 in its fault | 4 min |
 | sine | 333 s | 3 | 16.7 min |
