@@ -49,7 +49,7 @@ while k < 2
     alter iout dc = 50.125e-6
   end
   op
-  let gmn = 4*@m.xcmp.xtn0.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gmn = @m.xcmp.xtn.msky130_fd_pr__nfet_01v8_lvt[gm]
   set gn = $&gmn
   alter @gcn[gain] = $gn
   ac dec 40 1k 10G

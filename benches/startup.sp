@@ -52,22 +52,22 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .option klu
 
 * START-UP TIME
-* The last time at which Io's unit and the DAC's bit-4 unit come within 1 % of their operating
+* The last time at which Io (XIO) and the DAC's bit-4 units (XU4A) come within 1 % of their operating
 * point; t_start_us is the later of the two, and both must be within 1 % at the end.
 .control
 alterparam ramp=0
 reset
 op
-let io_ref = @m.xdut.xout.xio0.msky130_fd_pr__pfet_01v8_lvt[id]
-let dac_ref = @m.xdut.xdac.xu4_0a.msky130_fd_pr__pfet_01v8_lvt[id]
+let io_ref = @m.xdut.xout.xio.msky130_fd_pr__pfet_01v8_lvt[id]
+let dac_ref = @m.xdut.xdac.xu4a.msky130_fd_pr__pfet_01v8_lvt[id]
 set io_lo = $&io_ref
 set dac_lo = $&dac_ref
 alterparam ramp=1
 reset
-save @m.xdut.xout.xio0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac.xu4_0a.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xout.xio.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac.xu4a.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 30u 0 20n uic
-let io_err = abs(@m.xdut.xout.xio0.msky130_fd_pr__pfet_01v8_lvt[id] / $io_lo - 1) * 100
-let dac_err = abs(@m.xdut.xdac.xu4_0a.msky130_fd_pr__pfet_01v8_lvt[id] / $dac_lo - 1) * 100
+let io_err = abs(@m.xdut.xout.xio.msky130_fd_pr__pfet_01v8_lvt[id] / $io_lo - 1) * 100
+let dac_err = abs(@m.xdut.xdac.xu4a.msky130_fd_pr__pfet_01v8_lvt[id] / $dac_lo - 1) * 100
 meas tran t_io when io_err=1 cross=last
 meas tran t_dac when dac_err=1 cross=last
 meas tran io_end_pct avg io_err from=29.8u to=30u

@@ -116,8 +116,8 @@ def trim_code(spec, run):
     for corner in CORNERS:
         rows = traces(spec / "whole" / corner / "run.log", "code_trace")
         ax.step(rows[:, 0], rows[:, 1], where="post", color=STYLE[corner], label=corner)
-    ax.axvline(4, color="0.5", lw=0.8, ls="--")
-    ax.text(4.3, 1, "reset released", fontsize=7, color="0.4")
+    ax.axvline(7, color="0.5", lw=0.8, ls="--")
+    ax.text(7.3, 1, "reset released", fontsize=7, color="0.4")
     ax.set_xlabel("cycle (40 ns)")
     ax.set_ylabel("trim code")
     ax.set_ylim(0, 31)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out ip/s2i_dac.spice: 31 repeated current units in five binary groups."""
+"""Types out ip/s2i_dac.spice: 31 current units in five binary groups, each group one stacked pair
+with m = its unit count (mult gives it the kit's Vth mismatch of that many units)."""
 import sys
 
 W_UNIT, L_UNIT = 3.0, 20.0
@@ -11,10 +12,13 @@ def mos(name, d, g, s, b, model, w, l):
     return f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w} l={l} ad={a} as={a} pd={p} ps={p}"
 
 
-def unit(name, drain, gate):
+def units(name, drain, gate, n):
+    """n units in parallel, each two stacked devices; the n mid nodes sit at one voltage, so the
+    group is one stacked pair with m=n, and mult=n scales the kit's mismatch (1/sqrt(l*w*mult))."""
     mid = f"m_{name.lower()}"
-    return [mos(f"{name}A", mid, gate, "vdd", "vdd", "pfet_01v8_lvt", W_UNIT, L_UNIT),
-            mos(f"{name}B", drain, gate, mid, "vdd", "pfet_01v8_lvt", W_UNIT, L_UNIT)]
+    mult = f" m={n} mult={n}" if n > 1 else ""
+    return [mos(f"{name}A", mid, gate, "vdd", "vdd", "pfet_01v8_lvt", W_UNIT, L_UNIT) + mult,
+            mos(f"{name}B", drain, gate, mid, "vdd", "pfet_01v8_lvt", W_UNIT, L_UNIT) + mult]
 
 
 out = ["* Typed out by ip/gen_dac.py (python3 ip/gen_dac.py > ip/s2i_dac.spice); edit the script, not this file.",
@@ -22,16 +26,14 @@ out = ["* Typed out by ip/gen_dac.py (python3 ip/gen_dac.py > ip/s2i_dac.spice);
 out += ["* REFERENCE",
         "* ten units as one diode take the 2.5 uA drawn at ibdac; unit = two stacked L=20 devices,",
         "* L 40 in all, for sigma(I)/I = 0.54 % (carry step sigma 7.6 nA at tt)"]
-for k in range(10):
-    out += unit(f"REF{k}", "ibdac", "ibdac")
+out += units("REF", "ibdac", "ibdac", 10)
 out += ["XRG ibdac vbdac vss sky130_fd_pr__res_high_po w=0.35 l=3.5 ; RC filter on the unit gate line",
         "C_vbdac vbdac vss 10f ; est. wire", ""]
 
 out += ["* CURRENT UNITS"]
 for bit in range(5):
     out.append(f"* bit {bit}: {2 ** bit} unit{'s' if bit else ''}")
-    for k in range(2 ** bit):
-        out += unit(f"U{bit}_{k}", f"d{bit}", "vbdac")
+    out += units(f"U{bit}", f"d{bit}", "vbdac", 2 ** bit)
 out.append("")
 
 out += ["* STEERING", "* to y on trim = 1, else to the dump"]

@@ -1,4 +1,6 @@
 .subckt s2i_cmp vdd vss c iref cal_en p2 cmp ibcmp vbdac
+* N equal units in parallel are one instance with m=N, and mult=N scales its Vth mismatch to that
+* of N units (the kit divides it by sqrt(l*w*mult)): to first order the spread of N separate units.
 
 * GATING
 * az zeroes the gain chain and rs shorts the TIA from p2's fall to p2's rise, each delayed
@@ -25,16 +27,8 @@ XACK p2 cal_en vss vss vdd vdd ck_n sky130_fd_sc_hd__and2_1 ; latch clock: it fa
 * inversion) on two TIA units (half their density, below c's level). In power-down the gate
 * goes to vdd and the CG passes iref to the dump as a switch.
 XCG dref vbcg iref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; CG unit, 50 uA
-XCR0 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; replica: 8 CG units, weak inversion
-XCR1 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCR2 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCR3 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCR4 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCR5 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCR6 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCR7 vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCB0 cr cr cb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; TIA unit
-XCB1 cr cr cb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XCR vbcg vbcg cr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8 ; replica: 8 CG units, weak inversion
+XCB cr cr cb vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 m=2 mult=2 ; TIA unit
 XCBS cb cal_en vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the stack in power-down
 XCP vbcg vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of XBD: 10 uA
 XCU vbcg cal_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; CG gate at vdd in power-down
@@ -48,23 +42,16 @@ XDMP idump idump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 ad=2.09 as=2.09
 * always on, so no node of the stack floats in power-down (375 nA)
 XHA hm0 vbdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; DAC unit
 XHB hd vbdac hm0 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cascode unit, as in the DAC
-XHN0 hd hd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L=16: sigma 2.5 % of 125 nA
-XHN1 hd hd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHN2 hm hd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHN hd hd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2 ; diode, 2 units; L=16: sigma 2.5 % of 125 nA
+XHNO hm hd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror output, one diode unit
 XHSC c s_on hm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 125 nA at a few mV: minimum switch
 XHSD idump s_off hm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as Hsc, to the dump
 
 * TIA
 * NMOS input units at 10 uA: 3.2/2 sits within 4 mV of the next cell's input pin over the
 * corners, so c trips at the level the load holds the output
-XTN0 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 4 units of 10 uA
-XTN1 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XTN2 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XTN3 o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XTP0 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 units of XBD: 40 uA, off with vbg in power-down
-XTP1 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP2 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP3 o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN o c vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 m=4 mult=4 ; 4 units of 10 uA
+XTP o vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; 4 units of XBD: 40 uA, off with vbg in power-down
 XRF o c vss sky130_fd_pr__res_high_po w=0.35 l=270 ; 250 kOhm: 20 nA gives 5 mV at o
 XCF o c sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF: phase margin 74 deg or more with 300 fF at c
 XRS o rs c vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; small: c is held by the TIA's 1/gm, 3 kOhm

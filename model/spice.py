@@ -145,7 +145,16 @@ FATAL = re.compile(r"^\s*(error\b|.*\berror:|.*\bfailed\b|.*\baborted\b|.*\btime
                    re.IGNORECASE)
 
 
+# The operating point's first homotopy may fail and a later one complete it; that failure alone
+# does not void the run.
+HOMOTOPY_FAILED = re.compile(r"^\s*warning: dynamic gmin stepping failed\s*$", re.IGNORECASE)
+HOMOTOPY_DONE = re.compile(r"^\s*note: (true gmin|source) stepping completed\s*$", re.IGNORECASE)
+
+
 def check_log(name, text):
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        if HOMOTOPY_FAILED.match(line) and any(HOMOTOPY_DONE.match(l) for l in lines[k + 1:]):
+            continue
         if FATAL.match(line):
             raise SpiceError(f"{name}: ngspice reports: {line.strip()}")

@@ -167,6 +167,20 @@ def test_an_ngspice_error_in_the_log_fails():
     spice.check_log("deck", "Warning: redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored\n")
 
 
+def test_an_operating_point_found_by_a_later_homotopy_passes():
+    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    spice.check_log("deck", failed + "Note: Starting true gmin stepping\n"
+                    "Note: True gmin stepping completed\nw0_na = 249\n")
+    spice.check_log("deck", failed + "Note: Starting source stepping\n"
+                    "Note: Source stepping completed\n")
+    # no later homotopy completed, or the later one failed too: the run is void
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("deck", failed + "w0_na = 249\n")
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("deck", failed + "Note: Starting true gmin stepping\n"
+                        "Warning: True gmin stepping failed\nNote: Source stepping completed\n")
+
+
 # THE PARAMETER FILE
 
 def test_parameter_file_round_trip(tmp_path):

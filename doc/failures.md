@@ -100,11 +100,34 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
 - **Settling 27.6 % at slow_cold for a step to 75 uA.** In the next cell the coarse loop recharged
   Mc's 0.41 pF gate through a 0.42 um Sc (about 7 kOhm at slow_cold), underdamped; its input rose to
   0.83 V, Sout lost overdrive, and o and y discharged into iout late. Sc is 1 um wide.
+- **Untrimmed error read too early** (design review R17). whole read the untrimmed error in
+  cycle 3, in reset, before the memories had converged from the operating point: scratch copies of
+  the deck with reset held for 20 cycles read the code-16 output in cycle 3 34 / 54 / 33 nA below
+  its level of cycles 10-19 at tt / slow_cold / fast_hot, and in cycle 6 within 0.2 nA of it.
+  Reset is now released at 283 ns and the untrimmed error read in cycle 6; the search and the held
+  samples move three cycles later (2080 ns). At tt the printed untrimmed error went from 223.8 to
+  257.5 nA (`signoff sim ... whole --corner tt`).
 - **R1 margin listing failed at slow_cold.** A control-language loop put the model name into the
   device path through a variable that ngspice did not expand there; the pfet and nfet lists now
   have a loop each, with `{$dev}` in the path.
 
 ## Bench time
+
+- **CI over its 30-minute aim.** The CI runs of commits 77b051b and 6b8e24e took 39 min on eight
+  cores. The whole bench's 45 runs of 1960 ns were two thirds of the thread time, and in each the
+  kit devices were evaluated one by one at every step: each unit of a matched array was its own
+  instance (361 transistors in s2i_bias, s2i_out, s2i_cmp and s2i_dac, and the next cell's bias
+  and output stage again). The steps themselves are set by the clock edges: scratch copies of the
+  whole deck at tt took the same 22 672 steps with trtol 1 or 10 and with itl4 30; a 1 ns step
+  ceiling saved 6 % of the steps but moved the trim code (dc_err_na 227 nA); device bypass moved
+  dc_err_na by 19 nA; clock sources without breakpoints rejected more steps and ran longer. Fix:
+  equal units in parallel are one instance with m=N, and mult=N gives it the kit's mismatch of N
+  units (the kit divides Vth mismatch by sqrt(l*w*mult)); 109 transistors in those four blocks.
+  The three whole runs at tt (`signoff sim ... whole --corner tt`, run side by side) took 1 min
+  31 s instead of 3 min 25 s (CPU 4.3 instead of 9.5 minutes), and every figure moved by at most
+  1 nA (function 349.3 against 350.3 nA, trimmed 22.59 against 22.58 nA, untrimmed 223.84
+  against 223.83 nA); settle, noise, startup and cmp_stab at tt read as before (0.032 %, 114.4 nA,
+  8.52 us, 86.6 deg), whole at slow_cold and fast_hot within 2 nA.
 
 - **Sine past its 40 minutes.** In the first CI run (commit b3c498a, two runs at once) the sine
   deck at tt was stopped at its 40-minute limit: 5.2 us of transient at reltol 1e-4. The deck now
