@@ -20,6 +20,8 @@ Runs named here:
 - **crossings 059ac64**: `make crossings` on commit 059ac64 (doc/crossings.md).
 - **CI 89ab2e8**: `.ci/run` on a clean clone of commit 89ab2e8, every bench on the extracted core.
 - **CI 77b051b**: the same on commit 77b051b, with the 40-cycle search and the model bench.
+- **CI 61956e2**: the same on commit 61956e2, with equal parallel units as one instance each, the
+  untrimmed error read in cycle 6 and the drift bench.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +126,8 @@ Runs named here:
        (model/README.md)
      - model bench: cal_fail_ppm at every corner (20 000 power-ups on the fitted parameters);
        whole: calibration_cycles (40)
-     - open: 3550 / 4600 / 3500 ppm at tt / slow_cold / fast_hot on each corner's fitted
-       parameters (model bench, CI run of commit 77b051b); 1040 ppm at 110 nA with no offset and
+     - open: 3600 / 4400 / 4550 ppm at tt / slow_cold / fast_hot on each corner's fitted
+       parameters (model bench, CI 61956e2); 1040 ppm at 110 nA with no offset and
        8260 ppm with a 34 nA decision offset in the comparison (200 000 power-ups a point); one
        in a thousand needs less decision noise or offset than the cell has (signoff/pending:
        decision_noise)
@@ -143,10 +145,11 @@ Runs named here:
      - minor
      - frozen part budgeted at its floor, hold part at most 25 nA
      - noise: frozen_na and hold_na at every corner
-     - open: frozen 79 / 80 / 78 nA, hold 83 / 85 / 78 nA (CI 1c29f06). Once the noise bench held
+     - open: frozen 79 / 80 / 79 nA, hold 82 / 86 / 78 nA (CI 61956e2). Once the noise bench held
        the memory gates at their sampled levels, the hold part gained the memories' own channel
-       noise in phase 2 (58 nA at tt), so 25 nA is out of reach as the cell stands
-       (signoff/pending: held_noise)
+       noise in phase 2 (48.6 nA at tt), so 25 nA is out of reach as the cell stands. Three
+       attempts on scratch copies (doc/failures.md, Noise bench) reached 101 nA at tt together;
+       the memories alone would leave 73 nA (signoff/pending: held_noise)
    * - R12
      - a strong-inversion reference diode puts the vbpo sinks in triode at slow_cold
      - major
@@ -160,8 +163,11 @@ Runs named here:
      - major
      - budget in wall minutes from one-thread times measured where CI runs
      - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
-     - closed: one whole run 34 s at tt, 51 one-thread minutes in all, 13.4 minutes of wall time
-       on eight cores (CI 1c29f06)
+     - closed: 16 min 14 s of wall time on eight cores, 13.4 minutes of it in the benches; one
+       whole run of 2080 ns 103 s at tt beside two other simulations, about 135 one-thread
+       minutes in all (CI 61956e2, README). The 40-cycle search had taken CI to 39 minutes (CI
+       77b051b) until equal parallel units became one instance each (doc/failures.md, Bench
+       time)
    * - R14
      - the precision Io chain is self-biased: vbnci comes from vbpi and vbpi's sinks are cascoded
        by vbnci, so after a supply ramp from zero it rests with no current (slow_cold: Io's unit
@@ -181,11 +187,13 @@ Runs named here:
        trimmed at ff, 1.98 V, -40 C (code 14, -101 nA) reads -503 nA at 1.62 V and -408 nA at
        85 C (scratch decks, code held, comparator off)
      - major
-     - none in this revision: the locked rows trim and read at one corner, which the circuit
-       meets. A switch gate level derived from the bias rather than vdd, or recalibration on a
-       change of supply or temperature, would address it
-     - no bench yet
-     - open (signoff/pending: trim_drift)
+     - recalibration on a change of supply or temperature: the drift bench holds the code and
+       reads the held output as supply and temperature move after the trim, and the datasheet
+       asks for a new calibration beyond the least of the moves it gives at the three corners
+     - drift: trim_drift_supply, trim_drift_temp, recal_supply_step, recal_temp_step (stretch
+       rows), every corner
+     - closed: 126 / 1 / 108 nA per 100 mV and -21 / -39 / -12 nA per 10 K at tt / slow_cold /
+       fast_hot; a new calibration after 60 mV or 19 K at the latest (CI 61956e2)
    * - R16
      - the settling row has little margin left for extraction: 0.093 % at slow_cold against
        0.1 %, and 0.101 % with Cx raised from 20 to 40 fF or 0.105 % with Cgc and Cgf at 10 fF
@@ -206,11 +214,12 @@ Runs named here:
        and 30-55 nA below it on the schematic (scratch cycle-by-cycle copies of the fast_hot
        deck)
      - minor
-     - none yet: the figure is the printed stretch row and the split of the untrimmed error; the
-       trimmed rows read after calibration. Holding reset two cycles longer would add 80 ns to
-       each of whole's 680 ns runs
+     - reset held three cycles longer: the untrimmed error is read in cycle 6, within 0.2 nA of
+       the level of cycles 10-19 at every corner (scratch copies of whole with reset held 20
+       cycles); whole runs 2080 ns
      - whole: dc_err_untrimmed_na
-     - open (signoff/pending: untrimmed_reading)
+     - closed: +257 / +223 / +512 nA at tt / slow_cold / fast_hot (CI 61956e2), against +224 /
+       +170 / +479 nA read in cycle 3 (CI 77b051b)
    * - R18
      - x's drain columns are contacted only under the x bus, so up to 0.8 kohm (n+) and 2.1 kohm
        (p+) of diffusion sit in series with the drains, which capacitance-only extraction leaves

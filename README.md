@@ -56,6 +56,14 @@ After power-up, hold s2i_cal in reset for at least 10 us from the start of the s
 precision chain and the trim DAC's gate line settle within 8.5 us of a 1 us ramp (startup bench,
 row bias_startup). Calibration must not start on unsettled bias.
 
+The trim cancels the error at the supply and temperature where it is made. Afterwards the held
+output moves by up to 126 nA per 100 mV of supply and 39 nA per 10 K (bench drift, code held,
+local slopes at the three corners, CI run of commit 61956e2). Calibrate again (a pulse on
+s2i_cal's rst_n) once the supply has moved by more than 50 mV or the temperature by more than
+15 K since the last calibration: the least moves over the three corners that use the 75 nA the
+trimmed limit leaves beside the half-LSB rounding, 60 mV (tt) and 19 K (slow_cold), rounded down.
+A calibration takes 40 cycles (1.6 us), during which iout carries no sample.
+
 | phase | high from (ns) | to (ns) | switches |
 |---|---|---|---|
 | p1 | 0.5 | 19.5 | Sin; Sdmp and So on its complement |
@@ -68,43 +76,42 @@ row bias_startup). Calibration must not start on unsettled bias.
 Every figure below is on the extracted core: s2i_core is drawn by layout/s2i_core.py and cleared
 by DRC (KLayout and Magic) and LVS (netgen); each bench simulates its capacitance-only extraction,
 with the other blocks as schematics carrying their estimated wire loads. The figures come from the
-CI run of commit 77b051b (`.ci/run` on a clean clone with an empty HOME, which runs `make test`:
-`signoff run` on signoff/s2i_core.toml and signoff/s2i_sh.toml; reports in build/signoff/NAME/),
-unless a row names another run. That run failed on one item: the settle deck's second run at tt
-stopped on "timestep too small" after its input had been given a 1 ns ramp from midscale for the
-operating point at slow_cold; the deck now ramps in 5 ns (doc/failures.md), and the settling
-figures come from copies of that run's decks with the 5 ns ramp. Corners:
-tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C). The datasheet
-(doc/datasheet.md) has the table of every row; signoff labels the rows "on the schematic" because
-five of the six blocks are not drawn.
+CI run of commit 61956e2 (`.ci/run` on a clean clone with an empty HOME, which runs `make test`:
+`signoff run` on signoff/s2i_core.toml and signoff/s2i_sh.toml, both SIGNOFF PASS; reports in
+build/signoff/NAME/), unless a row names another run. Corners: tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C), fast_hot (ff, 1.98 V, 85 C). The datasheet (doc/datasheet.md) has the table of
+every row; signoff labels the rows "on the schematic" because five of the six blocks are not
+drawn.
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 350 nA | | | met |
-| function | at most 1000 nA | 350 nA | 644 nA | 288 nA | met |
-| dc_error_trimmed | at most 200 nA | 22.6 nA | 9.6 nA | 26.3 nA | met |
-| dc_error_untrimmed (stretch) | none | +224 nA | +170 nA | +479 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 164 nA (-40 C); 40 samples 1-164 nA | | met |
+| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 340 nA | | | met |
+| function | at most 1000 nA | 340 nA | 641 nA | 287 nA | met |
+| dc_error_trimmed | at most 200 nA | 21.4 nA | 9.3 nA | 26.3 nA | met |
+| dc_error_untrimmed (stretch) | none | +257 nA | +223 nA | +512 nA | printed |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 161 nA (-40 C); 40 samples 2-161 nA | | met |
 | calibration_cycles | at most 40 | 40 | 40 | 40 | met |
-| thd | at most -46 dBc | -64.7 dBc | -57.0 dBc | -65.9 dBc | met |
+| thd | at most -46 dBc | -64.7 dBc | -57.1 dBc | -66.1 dBc | met |
 | supply_current | at most 500 uA, tt | 395 uA | | | met |
-| settling (copies of that run's decks with the 5 ns ramp that the deck now has) | at most 0.1 % | 0.030 % | 0.020 % | 0.051 % | met |
+| settling | at most 0.1 % | 0.032 % | 0.019 % | 0.061 % | met |
 | held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 111 nA | missed, printed |
 | comparator_stability | at least 45 deg | 86.6 deg | 74.3 deg | 88.7 deg | met |
-| model_thd_agreement (model bench) | at most 3 dB | 1.03 dB | 0.95 dB | 0.06 dB | met |
+| model_thd_agreement (model bench) | at most 3 dB | 2.09 dB | 1.41 dB | 0.16 dB | met |
 | model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.8 dB | missed, printed: the held noise |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | 4.13 ns, 0.091 ns, 0 | | | met |
 | dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 52.1 nA | | met |
-| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 71.2 nA | met |
+| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 71.3 nA | met |
 | bias_startup (project row: start-up from a 1 us supply ramp) | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
-| trim_lsb (project row: the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 248.9 nA | | | met |
-| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.030 % | 0.019 % | 0.053 % | met |
+| trim_lsb (project row: the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 248.8 nA | | | met |
+| trim_drift_supply, trim_drift_temp (stretch; bench drift, code held) | none | +126 nA/100 mV, -21 nA/10 K | +1 nA/100 mV, -39 nA/10 K | +108 nA/100 mV, -12 nA/10 K | printed |
+| recal_supply_step, recal_temp_step (stretch; moves that use the 75 nA beside the rounding) | none | 60 mV, 36 K | 6136 mV, 19 K | 69 mV, 60 K | printed: recalibrate beyond 50 mV or 15 K |
+| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.030 % | 0.020 % | 0.053 % | met |
 | s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; area 2100 um2 (56.3 x 37.3 um) |
 
 Calibration statistics on the model (model bench, calibration bench on each corner's fitted
 parameters, 20 000 power-ups, the untrimmed error spread evenly over the window, the whole held
-noise on every decision): 3550 / 4600 / 3500 ppm of power-ups trimmed beyond 200 nA at tt /
+noise on every decision): 3600 / 4400 / 4550 ppm of power-ups trimmed beyond 200 nA at tt /
 slow_cold / fast_hot, worst trimmed error 248 / 264 / 248 nA, 40 cycles each. The goal of one in a
 thousand is not reached (signoff/pending: decision_noise).
 
@@ -119,20 +126,22 @@ bottom behind a vss shield. Extraction gives x 17.6 fF of wiring (1.65 fF of it 
 gf) and the core 163 fF of wiring in all. How the layout got there is in doc/failures.md (drawn
 core).
 
-The untrimmed error in two parts (whole, at code 16 in reset): the core part is the 50 uA input
+The untrimmed error in two parts (whole, at code 16 in reset, cycle 6): the core part is the 50 uA input
 less the current the cell sinks through the NMOS cascode, and the source part is Io + Idac(16)
 less 100 uA. The trim window reaches untrimmed errors from -3.75 to +4.0 uA; its centre is
 +125 nA.
 
 | | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
 |---|---|---|---|---|---|
-| core part | +1635 nA | +1765 nA | +1761 nA | mean +1729, sigma 81 nA | mean +1252, sigma 69 nA |
-| source part | -1411 nA | -1595 nA | -1282 nA | mean -1692, sigma 352 nA | mean -1504, sigma 255 nA |
-| untrimmed error | +224 nA | +170 nA | +479 nA | -752 to +535 nA, sigma 377 nA | -854 to +141 nA, sigma 276 nA |
-| trimmed error | 22.6 nA | 9.6 nA | 26.3 nA | 5 to 164 nA, mean 62 nA | 1 to 128 nA, mean 61 nA |
+| core part | +1674 nA | +1821 nA | +1797 nA | mean +1823, sigma 78 nA | mean +1388, sigma 64 nA |
+| source part | -1417 nA | -1598 nA | -1285 nA | mean -1631, sigma 359 nA | mean -1477, sigma 268 nA |
+| untrimmed error | +257 nA | +223 nA | +512 nA | -419 to +820 nA, sigma 356 nA | -525 to +367 nA, sigma 266 nA |
+| trimmed error | 21.4 nA | 9.3 nA | 26.3 nA | 2 to 161 nA, mean 67 nA | 6 to 127 nA, mean 63 nA |
 
-The untrimmed figures are read in reset at cycle 3, before the memories have fully converged from
-the operating point (design review R17; signoff/pending: untrimmed_reading).
+The untrimmed figures are read in reset in cycle 6, once the memories have converged from the
+operating point: read in cycle 3 they sat 33-54 nA lower (design review R17). Reset is released
+at 283 ns. The Monte Carlo samples differ from those of earlier runs: with the units of each array
+merged into one instance, each sample draws one mismatch per instance, scaled to its units.
 
 The held noise is an estimate from .noise in two static phases (ngspice has no periodic noise
 analysis): the frozen part is the noise that Mf's gate holds when Sf opens, the hold part is the
@@ -145,11 +154,13 @@ output current noise in phase 2 up to the next cell's fine-sample noise bandwidt
 | total | 114 nA | 117 nA | 111 nA |
 | noise bandwidth | 159 MHz | 218 MHz | 140 MHz |
 
-The stretch row is out of reach as the cell stands: at tt the memories' own channel noise in
-phase 2 is 58 nA of the hold part (Mf 42 nA, Mc 41 nA), Io 32 nA and J 27 nA, and the frozen part
-sits at the fine loop's thermal floor (design review R11); those parts were read on the schematic
-core of commit 9fea75d. The sine test's SNDR is 60.3, 55.1 and 61.2 dB at tt, slow_cold and
-fast_hot.
+The stretch row is out of reach as the cell stands. At tt on the schematic (commit 61956e2,
+ngspice's per-device noise summary) the hold part holds Mf 34.7 nA, Mc 34.1 nA, J 32.8 nA, Io
+20.1 nA and s2i_bias's lines 42.2 nA in all; the frozen part Mf 39.1 nA, Mc 38.4 nA and J 36.6 nA.
+The two memories alone leave 73 nA, and their gm is set by the fine loop's settling and x's
+headroom (design review R11). Three attempts on scratch copies, the best 101 nA at tt with all
+three together, are in doc/failures.md (Noise bench). The sine test's SNDR on the transistors
+(no noise) is 60.3, 55.2 and 61.2 dB at tt, slow_cold and fast_hot (model bench).
 
 The comparator's effective threshold has no row; `signoff sim signoff/s2i_sh.toml cmp_threshold`
 runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. At commit
@@ -187,32 +198,34 @@ decision (cal_fail_ppm, cal_cycles_worst).
   its deviation being in thr.
 - sigma_frozen, sigma_hold: the noise bench's frozen_na and hold_na.
 
-Figures of the model bench in the CI run of commit 77b051b:
+Figures of the model bench in the CI run of commit 61956e2:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| THD, transistors (sine deck) | -64.75 dBc | -57.02 dBc | -65.91 dBc |
-| THD, model | -65.78 dBc | -56.08 dBc | -65.97 dBc |
-| thd_delta_db | 1.03 dB | 0.95 dB | 0.06 dB |
-| SNDR, model, 4096 samples with noise | 43.50 dB | 43.02 dB | 43.78 dB |
-| SNDR, transistors (sine deck, no noise) | 60.30 dB | 55.14 dB | 61.20 dB |
-| cal_fail_ppm (20 000 power-ups), worst trimmed error | 3550 ppm, 248 nA | 4600 ppm, 264 nA | 3500 ppm, 248 nA |
-| e0 | +256.6 nA | +224.0 nA | +511.3 nA |
-| e1 | 0.01516 | 0.02208 | 0.01401 |
-| e2 | -39.8 /A | -122.9 /A | -39.7 /A |
-| e3 | 5.77e5 /A^2 | -2.55e5 /A^2 | -2.5e3 /A^2 |
-| k_prev | 2.75e-3 | 9.10e-3 | 3.71e-3 |
-| k_next | -4.08e-4 | -4.69e-4 | -4.24e-4 |
-| w0..w4 | 249, 498, 996, 1990, 3978 nA | 247, 495, 989, 1979, 3954 nA | 249, 500, 999, 1996, 3992 nA |
-| thr, path | +4.8, -13.4 nA | +10.2, -11.1 nA | -1.1, -20.5 nA |
+| THD, transistors (sine deck) | -64.66 dBc | -57.08 dBc | -66.08 dBc |
+| THD, model | -66.75 dBc | -55.67 dBc | -66.24 dBc |
+| thd_delta_db | 2.09 dB | 1.41 dB | 0.16 dB |
+| SNDR, model, 4096 samples with noise | 43.50 dB | 43.00 dB | 43.78 dB |
+| SNDR, transistors (sine deck, no noise) | 60.30 dB | 55.18 dB | 61.24 dB |
+| cal_fail_ppm (20 000 power-ups), worst trimmed error | 3600 ppm, 248 nA | 4400 ppm, 264 nA | 4550 ppm, 248 nA |
+| e0 | +256.6 nA | +224.8 nA | +511.2 nA |
+| e1 | 0.01537 | 0.02202 | 0.01402 |
+| e2 | -36.2 /A | -128.8 /A | -38.4 /A |
+| e3 | 9.16e4 /A^2 | 7.67e4 /A^2 | -7.95e4 /A^2 |
+| k_prev | 2.76e-3 | 9.17e-3 | 3.67e-3 |
+| k_next | -4.23e-4 | -4.12e-4 | -4.36e-4 |
+| w0..w4 | 249, 497, 996, 1990, 3978 nA | 247, 495, 990, 1978, 3954 nA | 250, 500, 999, 1996, 3992 nA |
+| thr, path | +4.7, -13.4 nA | +9.8, -11.0 nA | +3.1, -20.1 nA |
 | sigma_frozen, sigma_hold | 79.4, 82.3 nA | 80.3, 85.6 nA | 78.8, 77.9 nA |
-| rms of the cubic fit | 3.5 nA | 1.9 nA | 2.3 nA |
-| step left after one, two cycles (not in the model) | 4.5e-4, 1.2e-4 | 16.8e-4, 3.0e-4 | 6.4e-4, 0.9e-4 |
+| rms of the cubic fit | 2.5 nA | 3.1 nA | 2.1 nA |
+| step left after one, two cycles (not in the model) | 4.2e-4, 1.3e-4 | 16.9e-4, 3.2e-4 | 6.2e-4, 0.9e-4 |
 
 The THD is the curve's: k_prev and k_next are linear in the input and make no harmonics, so the
 agreement rests on e2 and e3 from the steady samples. The steady samples scatter from one cycle
 to the next at the same input (the transient's own accuracy at reltol 1e-4 and a 0.5 ns step
-ceiling), which is the cubic fit's residual of 1.9-3.5 nA in the table. The model's SNDR is the held noise's:
+ceiling), which is the cubic fit's residual of 2.1-3.1 nA in the table; e3 rests on a few nA
+at the ends of the range and moved with the netlist (5.77e5 /A^2 at tt in the CI run of commit
+77b051b), and with it the agreement at tt went from 1.03 to 2.09 dB. The model's SNDR is the held noise's:
 114 nA rms against the 17.7 uA rms tone allow 43.8 dB, so the stretch row falls with held_noise.
 The first sample after a step carried 1.6e-3 to 3.1e-3 of it at tt, depending on the step, in
 the model bench's first runs (commit c1aab01, model_fit.txt in the run folder); the model takes
@@ -283,8 +296,8 @@ chosen search leaves 120 ppm of power-ups beyond 200 nA, the earlier single-shot
 
 The search takes 40 cycles from reset release to cal_done: five single-shot bit trials, then 32
 up/down tracking trials whose mean is the final code. benches/whole.sp runs it as it ships (d_cosim
-of rtl/s2i_cal.sv) and reads its held samples in cycles 46 to 48, so each whole run simulates
-1960 ns instead of 680 ns. The model bench runs the calibration bench on each corner's fitted
+of rtl/s2i_cal.sv) after reset is released at 283 ns, and reads its held samples in cycles 49 to
+51, so each whole run simulates 2080 ns (680 ns with the first 8-cycle search). The model bench runs the calibration bench on each corner's fitted
 parameters (cal_fail_ppm); the goal of one power-up in a thousand is not reached at the measured
 noise (signoff/pending: decision_noise).
 
@@ -346,33 +359,36 @@ missing. The Python packages (numpy, scipy, pytest) are installed into .venv by
 
 ## Run times
 
-One-thread time of each bench at tt. whole, sine and settle were measured by running the deck that
-signoff wrote (run.sp) on its own with ngspice with at most two other simulations on the CI
-machine (whole on commit 77b051b's 1960 ns deck; sine and settle on the extracted core of commit
-405ea59); noise, startup and cmp_stab on commit 1c29f06 (startup: 3b84539); the model bench's
-decks, logic, logic_reset and flow as their own logs report them inside the CI run of commit
-77b051b, with eight or more simulations sharing eight cores (so high):
+One-thread time of each bench at tt on commit 61956e2. whole, sine, settle, drift, noise, startup
+and cmp_stab were measured by running the deck that the CI run of that commit wrote (run.sp) on
+its own with ngspice, with at most two other simulations on the CI machine; the model bench's
+decks, model_dac, logic, logic_reset and flow as their own logs report them inside that CI run,
+with eight or more simulations sharing eight cores (so high):
 
 | bench | one run at tt | runs in one CI run | sum |
 |---|---|---|---|
-| whole (40-cycle search, 1960 ns) | 298 s beside five other runs (not measured alone; about 150 s estimated from the 680 ns deck's 51 s) | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | about 112 min |
-| model (two lanes: sine deck 700-740 s, block decks 710-740 s, in the CI run) | 740-760 s wall, two threads | 3 | about 75 min of thread time |
-| model_dac | 90-170 s | 1 (row at tt) + 1 in its fault | 4 min |
-| sine | 333 s | 3 | 16.7 min |
-| settle | 48 s | 9 (3 corners in each configuration, 3 in the settling fault) | 7.2 min |
-| noise | 18 s | 3 | 0.9 min |
-| startup | 6 s | 3 | 0.3 min |
-| cmp_stab | 1.3 s | 3 | 0.1 min |
-| logic, logic_reset (Icarus) | 18 s, 1 s | 1 each + the logic fault | 0.6 min |
-| flow (ORFS, two OpenROAD threads) | 95-123 s wall | 1 | 2 min |
+| whole (40-cycle search, 2080 ns) | 103 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 77 min |
+| model (two lanes: sine deck 247-268 s, block decks 276-289 s, then the calibration bench 21-22 s, in the CI run) | 299-311 s wall, two threads | 3 | about 28 min of thread time |
+| model_dac | 55 s | 1 (row at tt) + 1 in its fault | 1.8 min |
+| sine | 199 s | 3 | 10 min |
+| settle | 71 s | 9 (3 corners in each configuration, 3 in the settling fault) | 10.7 min |
+| drift | 42 s | 3 | 2.1 min |
+| noise | 12 s | 3 | 0.6 min |
+| startup | 10 s | 3 | 0.5 min |
+| cmp_stab | 0.9 s | 3 | 0.05 min |
+| logic, logic_reset (Icarus) | 22 s, under 1 s | 1 each + the logic fault | 0.7 min |
+| flow (ORFS, two OpenROAD threads) | 148 s wall | 1 | 2.5 min |
 | DRC, LVS, extraction, layout fault | 10 s | 1 | 0.2 min |
-| cmp_threshold | 72 s | 0 (no row; `signoff sim` only) | |
-| all | | 74 | about 220 min of thread time |
+| cmp_threshold | 60-66 s inside the model bench | 0 of its own (no row; `signoff sim` only) | |
+| all | | 79 | about 135 min of thread time |
 
-The CI run of commit 77b051b took 39 min 6 s of wall time on the build machine's eight cores
-(`signoff run -j 8`): over the aim of 30 minutes (signoff/pending: ci_time). The whole bench's 45
-runs are half of the thread time: the 40-cycle search made each run simulate 1960 ns instead of
-680 ns. signoff starts them first, and the model benches, the longest single runs, only once
-they are done, so the last 12 minutes run on a few cores. On two cores the run is estimated at
-110 minutes (the thread time halved), over the 100 minutes of the budget too. The CI run of
-commit 89ab2e8, with the 8-cycle search and no model bench, took 14 min 4 s.
+The CI run of commit 61956e2 took 16 min 14 s of wall time on the build machine's eight cores
+(`signoff run -j 8`; 13.4 minutes of it in the benches of signoff/s2i_sh.toml), within the aim of
+30 minutes. On two cores it is estimated at about 70 minutes (the thread time halved, and about
+three minutes of building and pytest), within the budget of 100; it was not run on two cores.
+Each unit of a matched array used to be its own instance, and the CI run of commit 77b051b took
+39 min 6 s; equal parallel units are now one instance each (m=N, with mult=N for the kit's
+mismatch), which halved each run's CPU time and left whole's figures within 2 nA at the three
+corners (doc/failures.md, Bench time); between the CI runs of 77b051b and 61956e2 settle at
+fast_hot went from 0.051 % to 0.061 % and the model's THD agreement at tt from 1.03 to 2.09 dB. The drift bench added 3 runs (2.1 one-thread minutes), and holding
+reset three cycles longer in whole added 120 ns to each of its 45 runs (about 6 %).

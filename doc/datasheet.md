@@ -10,7 +10,7 @@ are schematics with estimated wire loads; the search is synthesisable SystemVeri
 kit's stock OpenROAD flow.
 
 Every figure below names its run. Unless a line says otherwise, it is from the CI run of commit
-77b051b (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
+61956e2 (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
 signoff/s2i_sh.toml), simulated with the extracted core at three corners: tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C).
 
@@ -65,24 +65,31 @@ Power-up: hold s2i_cal in reset for at least 10 us from the start of the supply 
 precision chain and the trim DAC's gate line settle within 8.5 us of a 1 us ramp: row
 bias_startup). After release the search takes 40 cycles (1.6 us): three set-up cycles, five
 single-shot bit trials, then 32 up/down tracking trials whose mean is the final code; cal_done
-then rises and the code holds until the next reset. The trim does not follow later changes of
-supply or temperature (open item trim_drift): recalibrate after such a change.
+then rises and the code holds until the next reset. During calibration iout carries no sample.
+
+Recalibration: the trim cancels the error at the supply and temperature where it is made, and
+the code then holds while the error moves (rows trim_drift_supply and trim_drift_temp: up to
+126 nA per 100 mV and 39 nA per 10 K). Calibrate again, with a pulse on s2i_cal's rst_n, once the
+supply has moved by more than 50 mV or the temperature by more than 15 K since the last
+calibration: the least moves over the three corners (60 mV at tt, 19 K at slow_cold, rows
+recal_supply_step and recal_temp_step) that use the 75 nA which the trimmed limit of 200 nA
+leaves beside the half-LSB rounding, rounded down.
 
 ## Electrical characteristics
 
 | row | limit | unit | tt | slow_cold | fast_hot | other runs | netlist |
 |---|---|---|---|---|---|---|---|
-| function_typical: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration (typical) | at most 1000 | nA | 350.3 |  |  |  | schematic |
-| function: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration | at most 1000 | nA | 350.3 | 644.1 | 288.1 |  | schematic |
-| dc_error_trimmed: Residual DC output error after trim, input at midscale, magnitude | at most 200 | nA | 22.58 | 9.618 | 26.28 |  | schematic |
-| dc_error_untrimmed: DC output error before trim (trim code at its reset value), signed; reported | none (stretch) | nA | 223.8 | 169.9 | 479.5 |  | schematic |
-| dc_error_mismatch: Residual DC error after trim, every Monte Carlo sample, slow corner, 1.62 V, -40 and 85 C | at most 300 | nA |  |  |  | 1.351 to 164.1 (40 runs) | schematic |
-| thd: THD of the sine test: 25 uA at 585.9375 kHz on 50 uA, 128 samples at 25 MHz | at most -46 | dBc | -64.75 | -57.02 | -65.91 |  | schematic |
+| function_typical: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration (typical) | at most 1000 | nA | 339.7 |  |  |  | schematic |
+| function: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration | at most 1000 | nA | 339.7 | 640.6 | 287.4 |  | schematic |
+| dc_error_trimmed: Residual DC output error after trim, input at midscale, magnitude | at most 200 | nA | 21.44 | 9.337 | 26.28 |  | schematic |
+| dc_error_untrimmed: DC output error before trim (trim code at its reset value), signed; reported | none (stretch) | nA | 257.5 | 223.4 | 512.5 |  | schematic |
+| dc_error_mismatch: Residual DC error after trim, every Monte Carlo sample, slow corner, 1.62 V, -40 and 85 C | at most 300 | nA |  |  |  | 2.436 to 161 (40 runs) | schematic |
+| thd: THD of the sine test: 25 uA at 585.9375 kHz on 50 uA, 128 samples at 25 MHz | at most -46 | dBc | -64.66 | -57.08 | -66.08 |  | schematic |
 | calibration_cycles: Clock cycles from reset release until calibration is done | at most 40 | cycles | 40 | 40 | 40 |  | schematic |
-| settling: Output settling error at the end of one 20 ns output phase, share of a 50 uA step, worse direction | at most 0.1 | % |  |  |  |  | not measured |
+| settling: Output settling error at the end of one 20 ns output phase, share of a 50 uA step, worse direction | at most 0.1 | % | 0.03226 | 0.01942 | 0.06148 |  | schematic |
 | supply_current: Supply current averaged over the sine test | at most 500 | uA | 394.5 |  |  |  | schematic |
-| model_thd_agreement: Magnitude of the model's THD less the transistors' THD, sine test, same corner | at most 3 | dB | 1.031 | 0.949 | 0.055 |  | schematic |
-| model_sndr: SNDR on the model: 83 cycles of 506.6 kHz in 4096 samples | at least 44 (stretch) | dB | 43.49 | 43.02 | 43.77 |  | schematic |
+| model_thd_agreement: Magnitude of the model's THD less the transistors' THD, sine test, same corner | at most 3 | dB | 2.094 | 1.413 | 0.161 |  | schematic |
+| model_sndr: SNDR on the model: 83 cycles of 506.6 kHz in 4096 samples | at least 44 (stretch) | dB | 43.5 | 43 | 43.78 |  | schematic |
 | held_noise: Held output noise, rms, an estimate from .noise | at most 60 (stretch) | nA | 114.4 | 117.4 | 110.9 |  | schematic |
 | comparator_stability: Phase margin of the comparator's transimpedance inverter loop | at least 45 | deg | 86.57 | 74.31 | 88.7 |  | schematic |
 | logic_bench: Failed checks of the SAR's self-checking bench around the model | at most 0 | failures | 0 |  |  |  | configured |
@@ -90,28 +97,30 @@ supply or temperature (open item trim_drift): recalibrate after such a change.
 | flow_setup_slack: Worst setup slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 4.129 |  |  |  | configured |
 | flow_hold_slack: Worst hold slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 0.0912 |  |  |  | configured |
 | flow_route_violations: Detailed-routing violations of the routed SAR | at most 0 | violations | 0 |  |  |  | configured |
-| dc_error_trimmed_slow_hot: Residual DC output error after trim, input at midscale, magnitude: ss, 1.62 V, 85 C | at most 200 | nA |  |  |  | 52.09 to 52.09 (1 runs) | schematic |
-| dc_error_trimmed_fast_low_supply: Residual DC output error after trim, input at midscale, magnitude: ff, 1.62 V, 85 C | at most 200 | nA |  |  |  | 71.25 to 71.25 (1 runs) | schematic |
-| bias_startup: Time from the start of a 1 us supply ramp until Io's unit and the trim DAC's unit stay within 1 % of their operating point | at most 10 | us | 8.518 | 7.784 | 8.151 |  | schematic |
-| trim_lsb: Trim DAC LSB, as the model's fit reads it from the DAC's code steps | at most 260 | nA | 248.9 |  |  |  | schematic |
-| core_settling: settling of the held output to 0.1 % of a 50 uA step within one 20 ns phase, with the drawn and extracted s2i_core in the whole circuit | at most 0.1 | % | 0.0301 | 0.01942 | 0.05316 |  | layout |
+| dc_error_trimmed_slow_hot: Residual DC output error after trim, input at midscale, magnitude: ss, 1.62 V, 85 C | at most 200 | nA |  |  |  | 52.1 to 52.1 (1 runs) | schematic |
+| dc_error_trimmed_fast_low_supply: Residual DC output error after trim, input at midscale, magnitude: ff, 1.62 V, 85 C | at most 200 | nA |  |  |  | 71.26 to 71.26 (1 runs) | schematic |
+| bias_startup: Time from the start of a 1 us supply ramp until Io's unit and the trim DAC's unit stay within 1 % of their operating point | at most 10 | us | 8.518 | 7.784 | 8.152 |  | schematic |
+| trim_drift_supply: Change of the held output at a fixed trim code per 100 mV of supply after the trim | none (stretch) | nA/100mV | 125.7 | 1.222 | 108.3 |  | schematic |
+| trim_drift_temp: Change of the held output at a fixed trim code per 10 K after the trim | none (stretch) | nA/10K | -20.81 | -38.66 | -12.46 |  | schematic |
+| recal_supply_step: Supply move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | mV | 59.68 | 6136 | 69.23 |  | schematic |
+| recal_temp_step: Temperature move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | K | 36.04 | 19.4 | 60.19 |  | schematic |
+| trim_lsb: Trim DAC LSB, as the model's fit reads it from the DAC's code steps | at most 260 | nA | 248.8 |  |  |  | schematic |
+| core_settling: settling of the held output to 0.1 % of a 50 uA step within one 20 ns phase, with the drawn and extracted s2i_core in the whole circuit | at most 0.1 | % | 0.03014 | 0.0197 | 0.05288 |  | layout |
 
-Typed out by doc/table.py from that run's values.csv (build/signoff/s2i_sh/spec and
-build/signoff/s2i_core/spec). "schematic" is signoff's label for a row simulated with any block
-as a schematic: in every row here the core is its extraction and the other analog blocks are
-schematics; "configured" marks the logic and flow rows, whose figures the benches print;
-"layout" is the core's own configuration. The settling row gave no value in that run: its
-second run stopped at tt on "timestep too small" after a 1 ns input ramp. Copies of that run's
-decks with the 5 ns ramp that the deck now has read 0.030 / 0.020 / 0.051 % at tt / slow_cold /
-fast_hot (the limit is 0.1 %), and 0.198 % at tt with the settling fault (vbpc_one_unit) planted.
+Typed out by doc/table.py from that run's values.csv (build/signoff/s2i_sh/spec, and
+build/signoff/s2i_core/spec for core_settling). "schematic" is signoff's label for a row simulated
+with any block as a schematic: in every row here the core is its extraction and the other analog
+blocks are schematics; "configured" marks the logic and flow rows, whose figures the benches
+print; "layout" is the core's own configuration. The drift rows are local slopes from a 90 mV and
+a 10 K move into the range at each corner, with the trim code held.
 
 Calibration on the model (model bench, 20 000 power-ups on each corner's fitted parameters, the
-whole held noise on every decision): 3550 / 4600 / 3500 ppm of power-ups trimmed beyond 200 nA,
+whole held noise on every decision): 3600 / 4400 / 4550 ppm of power-ups trimmed beyond 200 nA,
 worst 248 / 264 / 248 nA, 40 cycles.
 
 ## Curves
 
-All from the CI run of commit 77b051b (made by `make plots`, doc/plots.py, from that run's folders).
+All from the CI run of commit 61956e2 (made by `make plots`, doc/plots.py, from that run's folders).
 
 ![held error](fig_held_error.png)
 
@@ -127,7 +136,7 @@ at code 16, relative to the tone.
 ![trim code](fig_trim_code.png)
 
 Trim code cycle by cycle through a calibration (whole deck, input at 50 uA): reset is released at
-cycle 4; the bit trials run to cycle 12, then the tracking trials dither about the crossing and
+cycle 7, after the untrimmed error is read in cycle 6; the bit trials run to cycle 15, then the tracking trials dither about the crossing and
 the final code is their mean.
 
 ![settling](fig_settle.png)
@@ -156,17 +165,16 @@ into its run folder as s2i_sh.params).
 
 ## Open items
 
-What is not met or not built is on signoff/pending, which CI prints. In short:
+What is not met is on signoff/pending, which CI prints, each with its attempts and best figure:
 
 - decision_noise: the trim's goal of one power-up in a thousand beyond 200 nA is not reached at
-  the cell's held noise (3500-4600 ppm on the model at the three corners).
+  the cell's held noise (3600-4550 ppm on the model at the three corners); four decision rules
+  were compared in the model and the best is built.
 - held_noise (stretch, 60 nA) and model_sndr (stretch, 44 dB) are missed: 111-117 nA rms of held
-  noise, an estimate from .noise; the model's SNDR, 43.0-43.8 dB, follows from it.
+  noise, an estimate from .noise, and the model's SNDR of 43.0-43.8 dB that follows from it.
+  Three changes tried on scratch copies reached 101 nA at tt together; the two memories alone
+  leave 73 nA.
 - path_difference: the calibration path and the held path differ by up to 33 nA at 1.62 V and
   85 C, against the plan's 20 nA; the trimmed rows hold there.
-- trim_drift: the trim does not follow later changes of supply or temperature; recalibrate.
-- untrimmed_reading: the untrimmed figures are read before the memories have fully converged
-  from the operating point.
-- ci_time: the full sign-off takes 39 minutes on eight cores, over the 30-minute aim.
 - lock_startup_note: the locked limits say no block is self-biased; Io's precision chain is, and
   its start-up is shown by the project's row bias_startup.

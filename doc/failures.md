@@ -100,6 +100,14 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
 - **Settling 27.6 % at slow_cold for a step to 75 uA.** In the next cell the coarse loop recharged
   Mc's 0.41 pF gate through a 0.42 um Sc (about 7 kOhm at slow_cold), underdamped; its input rose to
   0.83 V, Sout lost overdrive, and o and y discharged into iout late. Sc is 1 um wide.
+- **Operating point of settle at tt by the transient fallback.** On the netlists with the units
+  merged (CI run of commit 61956e2) signoff noted that settle's operating point at tt converged
+  only by ngspice's transient fallback: gmin and source stepping fail because at time zero every
+  phase is low and the memory gates float (the operating point puts x at vdd and the gates near
+  0.1 V). The first phase 1 recharges the gates through the switches, and the figure is read in
+  cycle 3, within one output phase against the same phase held on: 0.032 % at tt, as in the
+  scratch run before the CI run, against 0.030 % before the units were merged. Left as it is;
+  signoff prints the note.
 - **Untrimmed error read too early** (design review R17). whole read the untrimmed error in
   cycle 3, in reset, before the memories had converged from the operating point: scratch copies of
   the deck with reset held for 20 cycles read the code-16 output in cycle 3 34 / 54 / 33 nA below
@@ -117,17 +125,19 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   cores. The whole bench's 45 runs of 1960 ns were two thirds of the thread time, and in each the
   kit devices were evaluated one by one at every step: each unit of a matched array was its own
   instance (361 transistors in s2i_bias, s2i_out, s2i_cmp and s2i_dac, and the next cell's bias
-  and output stage again). The steps themselves are set by the clock edges: scratch copies of the
-  whole deck at tt took the same 22 672 steps with trtol 1 or 10 and with itl4 30; a 1 ns step
-  ceiling saved 6 % of the steps but moved the trim code (dc_err_na 227 nA); device bypass moved
-  dc_err_na by 19 nA; clock sources without breakpoints rejected more steps and ran longer. Fix:
+  and output stage again). Fewer steps did not come cheaply: scratch copies of the whole deck at
+  tt took the same 22 672 steps with itl4 30 and with trtol set to 1 or 10 (ngspice sets trtol to
+  1 whenever XSPICE devices are in the circuit, as its log says); a 1 ns step ceiling saved 6 % of
+  the steps but moved the trim code (dc_err_na 227 nA); device bypass moved dc_err_na by 19 nA;
+  clock sources without breakpoints rejected more steps and ran longer. Fix:
   equal units in parallel are one instance with m=N, and mult=N gives it the kit's mismatch of N
   units (the kit divides Vth mismatch by sqrt(l*w*mult)); 109 transistors in those four blocks.
   The three whole runs at tt (`signoff sim ... whole --corner tt`, run side by side) took 1 min
   31 s instead of 3 min 25 s (CPU 4.3 instead of 9.5 minutes), and every figure moved by at most
   1 nA (function 349.3 against 350.3 nA, trimmed 22.59 against 22.58 nA, untrimmed 223.84
   against 223.83 nA); settle, noise, startup and cmp_stab at tt read as before (0.032 %, 114.4 nA,
-  8.52 us, 86.6 deg), whole at slow_cold and fast_hot within 2 nA.
+  8.52 us, 86.6 deg), whole at slow_cold and fast_hot within 2 nA. The CI run of commit 61956e2
+  then took 16 min 14 s (README, Run times).
 
 - **Sine past its 40 minutes.** In the first CI run (commit b3c498a, two runs at once) the sine
   deck at tt was stopped at its 40-minute limit: 5.2 us of transient at reltol 1e-4. The deck now
@@ -229,6 +239,15 @@ with C 229 / 58 / 143 / 392 mV above the next cell's input pin
   thr_na read -171 nA. One RC delay (100 kOhm res_high_po, 72 fF, buf_1), 3.8 ns at fast_hot to
   7.1 ns at slow_cold, reads 0.2 nA there.
 
+- **Path difference over the plan's 20 nA at 1.62 V and 85 C.** After the rework the calibration
+  path and the held path still differ by -33.2 nA at ss, 1.62 V, 85 C (commit 3df7c29), -39.6 nA on
+  the schematic of commit 61956e2: Y sits low there and the PMOS output cascode has about 0.2 V of
+  Vsd, so the held output is still following the load at the end of the phase while the current
+  into C is flat. A third attempt gave that cascode more output resistance, L 1 um and W 160 um
+  instead of 0.5 and 80 um: -53.9 nA (scratch copy, `cmp_threshold --corner slow_cold --at temp=85
+  --schematic`), worse, as its larger capacitance at Y slows the output further. Not built; the
+  trimmed rows hold at those crossings (signoff/pending: path_difference).
+
 ## Noise bench
 
 - **Memory gates at 0 V in the static phases.** The noise bench's operating points left each memory
@@ -244,6 +263,22 @@ with C 229 / 58 / 143 / 392 mV above the next cell's input pin
   above 1 kHz. At tt the frozen part went from 87 to 79 nA and the hold part from 60 to 83 nA,
   of which the memories' channel noise is 58 nA (`signoff sim signoff/s2i_sh.toml noise --corner
   tt`, commit 9fea75d with the new deck).
+
+- **Held noise over its stretch row: three attempts.** The noise bench's parts at tt on the
+  schematic (`signoff sim ... noise --corner tt --schematic`, commit 61956e2, with ngspice's
+  per-device noise summary read from a copy of its deck): of the frozen 80.4 nA, Mf 39.1, Mc 38.4,
+  J 36.6, Sf 22.3 and J's cascode 19.0 nA; of the hold part's 82.5 nA, Mf 34.7, Mc 34.1, J 32.8 and
+  Io 20.1 nA, and s2i_bias's lines 42.2 nA in all. Three changes were tried on scratch copies
+  (schematic, tt / slow_cold; the as-built schematic reads 115.2 / 118.3 nA):
+  1. 2 pF more on vbp, J's gate line: 112.9 / 115.7 nA.
+  2. J and its replicas at W/L 1 instead of 3 (more Vdsat, less gm): 111.3 / 116.1 nA.
+  3. Mc, Mf and their replicas at W 3.2 instead of 4.8 um (less gm at the same current): 107.2 /
+     104.4 nA; x rises by 56 mV and the fine loop's bandwidth falls by 7 %.
+  All three together read 101.0 / 96.6 nA. With every source but the two memories silent they
+  would still leave 73 nA (frozen 54.8, hold 48.6 nA), above the 60 nA row: the memories' gm is
+  set by the fine loop's settling and x's headroom at slow_cold (design review R11). None was
+  built: the third changes the drawn core and costs x's headroom, and together they do not reach
+  the row. The row stays missed (signoff/pending: held_noise, model_sndr, decision_noise).
 
 ## Monte Carlo at slow_cold
 
