@@ -42,6 +42,15 @@ def footer(fig, run):
     fig.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=7, color="0.4")
 
 
+def finish(fig, ax, run, name):
+    """Grid, legend and the run's footer, then the PNG beside this script."""
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    footer(fig, run)
+    fig.tight_layout()
+    fig.savefig(HERE / name, dpi=110)
+
+
 def held_error(spec, run):
     fig, ax = plt.subplots(figsize=SIZE)
     roles = fit.dc_roles()
@@ -60,11 +69,7 @@ def held_error(spec, run):
     ax.set_xlabel("input current (uA)")
     ax.set_ylabel("held error at code 16 (nA)")
     ax.set_title("Held output less (100 uA - input), untrimmed: samples and fitted cubic")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    footer(fig, run)
-    fig.tight_layout()
-    fig.savefig(HERE / "fig_held_error.png", dpi=110)
+    finish(fig, ax, run, "fig_held_error.png")
 
 
 def spectrum(spec, run):
@@ -90,11 +95,7 @@ def spectrum(spec, run):
     ax.set_ylabel("dBc")
     ax.set_ylim(-120, 5)
     ax.set_title("Sine test: 25 uA at 585.9 kHz on 50 uA, 128 held samples at 25 MHz")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    footer(fig, run)
-    fig.tight_layout()
-    fig.savefig(HERE / "fig_spectrum.png", dpi=110)
+    finish(fig, ax, run, "fig_spectrum.png")
 
 
 def traces(path, key):
@@ -122,11 +123,7 @@ def trim_code(spec, run):
     ax.set_ylabel("trim code")
     ax.set_ylim(0, 31)
     ax.set_title("Calibration: five bit trials, then 32 tracking trials; final code = their mean")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    footer(fig, run)
-    fig.tight_layout()
-    fig.savefig(HERE / "fig_trim_code.png", dpi=110)
+    finish(fig, ax, run, "fig_trim_code.png")
 
 
 def settle(spec, run):
@@ -143,11 +140,7 @@ def settle(spec, run):
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("error, % of the 50 uA step")
     ax.set_title("Output step 25 -> 75 uA into the next cell (held on after the phase)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    footer(fig, run)
-    fig.tight_layout()
-    fig.savefig(HERE / "fig_settle.png", dpi=110)
+    finish(fig, ax, run, "fig_settle.png")
 
 
 def main():
