@@ -32,16 +32,21 @@ def call(command, folder, what):
     return result.stdout + result.stderr
 
 
-def build(folder):
+def compile_bench(sources, name, folder):
+    """Compiles a testbench with Icarus into FOLDER/NAME.vvp; every source must exist."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for source in SOURCES:
+    for source in sources:
         if not source.is_file():
             raise StreamError(f"missing model source {source}")
-    image = folder / "tb_stream.vvp"
-    call(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in SOURCES], folder,
+    image = folder / f"{name}.vvp"
+    call(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources], folder,
          "iverilog")
     return image
+
+
+def build(folder):
+    return compile_bench(SOURCES, "tb_stream", folder)
 
 
 def run(params_path, inputs, noise, seed, folder, trim=16):
@@ -86,13 +91,7 @@ def calibration(params_path, powerups, seed, folder):
     """The calibration bench (model/tb_cal.sv) on the search as it ships (rtl/s2i_cal.sv):
     its figures as a dict. Every figure must be printed once, as a finite number."""
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    for source in CAL_SOURCES:
-        if not source.is_file():
-            raise StreamError(f"missing model source {source}")
-    image = folder / "tb_cal.vvp"
-    call(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in CAL_SOURCES], folder,
-         "iverilog")
+    image = compile_bench(CAL_SOURCES, "tb_cal", folder)
     text = call(["vvp", "-n", str(image), f"+params={Path(params_path).resolve()}",
                  f"+powerups={powerups}", f"+seed={seed}"], folder, "vvp")
     found = {}
