@@ -22,6 +22,8 @@ Runs named here:
 - **CI 77b051b**: the same on commit 77b051b, with the 40-cycle search and the model bench.
 - **CI 61956e2**: the same on commit 61956e2, with equal parallel units as one instance each, the
   untrimmed error read in cycle 6 and the drift bench.
+- **CI 9a15954 on two cores**: `.ci/run` on a clean clone of commit 9a15954 under `taskset -c 0,1`
+  (`signoff run -j 2`).
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +169,7 @@ Runs named here:
        whole run of 2080 ns 103 s at tt beside two other simulations, about 135 one-thread
        minutes in all (CI 61956e2, README). The 40-cycle search had taken CI to 39 minutes (CI
        77b051b) until equal parallel units became one instance each (doc/failures.md, Bench
-       time)
+       time). On two cores: 64 min 29 s of wall time, exit 0 (CI 9a15954 on two cores)
    * - R14
      - the precision Io chain is self-biased: vbnci comes from vbpi and vbpi's sinks are cascoded
        by vbnci, so after a supply ramp from zero it rests with no current (slow_cold: Io's unit

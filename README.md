@@ -384,8 +384,10 @@ with eight or more simulations sharing eight cores (so high):
 
 The CI run of commit 61956e2 took 16 min 14 s of wall time on the build machine's eight cores
 (`signoff run -j 8`; 13.4 minutes of it in the benches of signoff/s2i_sh.toml), within the aim of
-30 minutes. On two cores it is estimated at about 70 minutes (the thread time halved, and about
-three minutes of building and pytest), within the budget of 100; it was not run on two cores.
+30 minutes. On two cores the CI run of commit 9a15954 (the same circuits and benches as 61956e2,
+with two refactors of doc/plots.py and model/stream.py) took 64 min 29 s of wall time
+(`taskset -c 0,1`, so `signoff run -j 2`), exit 0, both SIGNOFF PASS, every row's figure equal to
+that of 61956e2; within the budget of 100 minutes, over the aim of 30.
 Each unit of a matched array used to be its own instance, and the CI run of commit 77b051b took
 39 min 6 s; equal parallel units are now one instance each (m=N, with mult=N for the kit's
 mismatch), which halved each run's CPU time and left whole's figures within 2 nA at the three
