@@ -46,14 +46,7 @@ iin 0 nin 50u
 rin nin 0 20meg
 cin nin 0 100f
 vmin nin iin 0
-iref nref 0 50u
-rref nref 0 20meg
-cref nref 0 100f
-vmref iref nref 0
-ibias 0 nbias 10u
-rbias nbias 0 20meg
-cbias nbias 0 100f
-vmbias nbias ibias 0
+.include pins.spice
 
 * DEVICE UNDER TEST
 xdut vdd vss iin iout iref ibias p1 p1a p1b p2 cal_en trim4 trim3 trim2 trim1 trim0 cmp s2i_sh

@@ -27,14 +27,7 @@ iin 0 nin pwl(0 50u 1984n 50u 1985n 25u 2024n 25u 2025n 75u)
 rin nin 0 20meg
 cin nin 0 100f
 vmin nin iin 0
-iref nref 0 50u
-rref nref 0 20meg
-cref nref 0 100f
-vmref iref nref 0
-ibias 0 nbias 10u
-rbias nbias 0 20meg
-cbias nbias 0 100f
-vmbias nbias ibias 0
+.include pins.spice
 
 * DEVICE UNDER TEST
 xdut vdd vss iin iout iref ibias p1 p1a p1b p2 cal_en trim4 trim3 trim2 trim1 trim0 cmp s2i_sh
@@ -83,7 +76,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran err75_na param='(iout75-25u)*1e9'
 
 * PIN LEVELS (R4, R5)
-* iin and iref in reset, in each phase of a calibration cycle (cycle 8), and after calibration
+* iin and iref in reset, in each phase of a calibration cycle (cycle 11), and after calibration
 .meas tran v_iin_reset avg v(iin) from=220n to=279n
 .meas tran v_iref_reset avg v(iref) from=220n to=279n
 .meas tran v_iref_cal_p1 avg v(iref) from=441n to=459n

@@ -140,7 +140,7 @@ Runs named here:
      - whole: dc_err_na at every corner; cmp_threshold with its Norton sources
      - closed: the shunt reads 19-25 nA (shunt_na, ct2) and the trimmed row is met at every
        corner and sample (CI 1c29f06); the path difference is within 20 nA at the three corners
-       but -33 nA at ss 85 C (signoff/pending: path_difference)
+       but -33 to -40 nA at ss 85 C (signoff/pending: path_difference)
    * - R11
      - a frozen noise of 40 nA cannot be reached at 1.62 V: the fine loop's bandwidth fixes a
        thermal floor of 50 to 55 nA

@@ -164,9 +164,11 @@ three together, are in doc/failures.md (Noise bench). The sine test's SNDR on th
 
 The comparator's effective threshold has no row; `signoff sim signoff/s2i_sh.toml cmp_threshold`
 runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. At commit
-3df7c29 of the comparator work (the same s2i_cmp as this run) the threshold was -3.2 / +10.4 /
--9.1 nA and the path difference -8.6 / -14.8 / -12.6 nA at tt / slow_cold / fast_hot, and
--9.8 nA and -33.2 nA at ss, 1.62 V, 85 C. The crossings of the specification's ranges are in
+3df7c29 of the comparator work (the comparator of this run, before its equal units became one
+instance each) the threshold was -3.2 / +10.4 / -9.1 nA and the path difference -8.6 / -14.8 /
+-12.6 nA at tt / slow_cold / fast_hot, and -9.8 nA and -33.2 nA at ss, 1.62 V, 85 C; on the
+schematic of commit 61956e2 the path difference there reads -39.6 nA (doc/failures.md,
+Comparator threshold). The crossings of the specification's ranges are in
 doc/crossings.md, the design failures in doc/failures.md and the design review in
 doc/design_review.rst. signoff/pending holds every open item; CI prints it.
 

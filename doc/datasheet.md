@@ -174,7 +174,9 @@ What is not met is on signoff/pending, which CI prints, each with its attempts a
   noise, an estimate from .noise, and the model's SNDR of 43.0-43.8 dB that follows from it.
   Three changes tried on scratch copies reached 101 nA at tt together; the two memories alone
   leave 73 nA.
-- path_difference: the calibration path and the held path differ by up to 33 nA at 1.62 V and
-  85 C, against the plan's 20 nA; the trimmed rows hold there.
+- path_difference: the calibration path and the held path differ by 33 to 40 nA at ss, 1.62 V
+  and 85 C (-33.2 nA at commit 3df7c29, -39.6 nA on the schematic of commit 61956e2), against
+  the plan's 20 nA; three comparator attempts are in doc/failures.md, and the trimmed rows hold
+  there (52 and 71 nA).
 - lock_startup_note: the locked limits say no block is self-biased; Io's precision chain is, and
   its start-up is shown by the project's row bias_startup.

@@ -275,8 +275,8 @@ with C 229 / 58 / 143 / 392 mV above the next cell's input pin
   3. Mc, Mf and their replicas at W 3.2 instead of 4.8 um (less gm at the same current): 107.2 /
      104.4 nA; x rises by 56 mV, the fine loop's bandwidth falls by 7 %, and settle at fast_hot
      reads 0.170 % against 0.057 % as built (schematic), over the 0.1 % row.
-  All three together read 101.0 / 96.6 nA. With every source but the two memories silent they
-  would still leave 73 nA (frozen 54.8, hold 48.6 nA), above the 60 nA row: the memories' gm is
+  All three together read 101.0 / 96.6 nA. As built, with every source but the two memories
+  silent, 73 nA would remain at tt (frozen 54.8, hold 48.6 nA), above the 60 nA row: the memories' gm is
   set by the fine loop's settling and x's headroom at slow_cold (design review R11). None was
   built: the third fails the settling row and costs x's headroom, and together they do not reach
   the row. The row stays missed (signoff/pending: held_noise, model_sndr, decision_noise).
