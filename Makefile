@@ -12,7 +12,7 @@ COSIM_SOURCES := rtl/s2i_cal_cosim.sv rtl/s2i_cal.sv
 # The venv's python3 comes first, so the benches' post scripts find numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal model-compare logic flow plots
+.PHONY: all cosim layout picture lint venv pytest sim test crossings clean model-cal logic flow plots
 
 all: cosim layout
 
@@ -61,17 +61,13 @@ flow:
 
 # REAL-NUMBER MODEL
 # model/README.md: the stream bench runs through model/run_stream.sh; model-cal runs the
-# calibration bench once on rtl/s2i_cal.sv (MODEL_PARAMS, POWERUPS); model-compare runs the
-# comparison of the trim-search rules (Verilator, about a minute on eight cores).
+# calibration bench once on rtl/s2i_cal.sv (MODEL_PARAMS, POWERUPS).
 MODEL_PARAMS ?= model/params/ideal.par
 POWERUPS     ?= 20000
 model-cal:
 	mkdir -p $(BUILD)/model
 	iverilog -g2012 -o $(BUILD)/model/tb_cal.vvp model/s2i_sh.sv rtl/s2i_cal.sv model/tb_cal.sv
 	vvp -n $(BUILD)/model/tb_cal.vvp +params=$(MODEL_PARAMS) +powerups=$(POWERUPS) +seed=1
-
-model-compare:
-	$(PYTHON) model/cal_compare.py
 
 # LOGIC BENCHES
 # The two command benches of the trim search (signoff benches logic and logic_reset) outside

@@ -4,8 +4,8 @@
 // Build and run (Icarus; RULE names the search module, rtl/s2i_cal.sv's s2i_cal by default):
 //   iverilog -g2012 -o build/model/tb_cal.vvp model/s2i_sh.sv rtl/s2i_cal.sv model/tb_cal.sv && \
 //   vvp -n build/model/tb_cal.vvp +params=FILE +powerups=20000 +seed=1
-// A candidate rule: add its file from model/rules/ and -DRULE=s2i_cal_majority (and, for a
-// parameter, -DRULE_PARAMS='#(.VOTES(5))'). model/cal_compare.py runs the whole comparison.
+// Another search with s2i_cal's ports: add its file and -DRULE=NAME (and, for a parameter,
+// -DRULE_PARAMS='#(.VOTES(5))').
 //
 // Power-up p of P has the untrimmed error e0 = lo + (p + 0.5) / P * (hi - lo), where lo and hi are
 // the untrimmed errors that codes 31 and 0 cancel (from the DAC weights of the parameter file;

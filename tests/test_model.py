@@ -44,13 +44,10 @@ def build(tmp_path_factory):
     stream = out / "tb_stream.vvp"
     subprocess.run([tool("iverilog"), "-g2012", "-o", str(stream), str(MODEL),
                     str(ROOT / "model" / "tb_stream.sv")], check=True)
-    cal = {}
-    for module, source in [("s2i_cal", "rtl/s2i_cal.sv"),
-                           ("s2i_cal_single", "model/rules/s2i_cal_single.sv")]:
-        cal[module] = out / f"tb_cal_{module}.vvp"
-        subprocess.run([tool("iverilog"), "-g2012", f"-DRULE={module}", "-o", str(cal[module]),
-                        str(MODEL), str(ROOT / source), str(ROOT / "model" / "tb_cal.sv")],
-                       check=True)
+    cal = out / "tb_cal.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(cal), str(MODEL),
+                    str(ROOT / "rtl" / "s2i_cal.sv"), str(ROOT / "model" / "tb_cal.sv")],
+                   check=True)
     return {"dir": out, "stream": stream, "cal": cal}
 
 
@@ -207,9 +204,9 @@ def test_garbled_input_file_fails(build):
 
 # CALIBRATION BENCH
 
-def cal(build, module, params, powerups, extra=()):
-    result = subprocess.run([tool("vvp"), "-n", str(build["cal"][module]), f"+params={params}",
-                             f"+powerups={powerups}", "+seed=1", *extra],
+def cal(build, params, powerups):
+    result = subprocess.run([tool("vvp"), "-n", str(build["cal"]), f"+params={params}",
+                             f"+powerups={powerups}", "+seed=1"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = dict((m.group(1), float(m.group(2))) for m in
@@ -220,31 +217,13 @@ def cal(build, module, params, powerups, extra=()):
     return figures
 
 
-@pytest.mark.parametrize("k", [-15, -6, -1, 0, 1, 7, 16])
-def test_single_shot_at_middle_of_a_code_ends_within_half_lsb(build, k):
-    # e0 = k LSB: a code cancels it exactly
+def test_every_power_up_passes_without_noise(build):
     params = write_params(build["dir"] / "cal_ideal.par", ideal_params())
-    f = cal(build, "s2i_cal_single", params, 2, extra=[f"+e0={k * 250e-9!r}"])
-    assert f["trimmed_error_worst_a"] <= 125e-9
-    assert f["cycles_worst"] == 8
-
-
-@pytest.mark.parametrize("module, cycles", [("s2i_cal_single", 8), ("s2i_cal", 40)])
-def test_every_power_up_passes_without_noise(build, module, cycles):
-    params = write_params(build["dir"] / "cal_ideal.par", ideal_params())
-    f = cal(build, module, params, 311)
+    f = cal(build, params, 311)
     assert f["cal_fail_count"] == 0
     assert f["cal_fail_ppm"] == 0
     assert f["trimmed_error_worst_a"] <= 125e-9 * (1 + 1e-9)
-    assert f["cycles_worst"] == cycles
-
-
-def test_noisy_search_fails_some_power_ups(build):
-    # the bench reads failures at all: 120 nA per decision fails well over 1 % single-shot
-    params = write_params(build["dir"] / "cal_noisy.par",
-                          ideal_params(sigma_frozen=84.85e-9, sigma_hold=84.85e-9))
-    f = cal(build, "s2i_cal_single", params, 2000)
-    assert 80000 < f["cal_fail_ppm"] < 200000
+    assert f["cycles_worst"] == 40
 
 
 # THE MODEL BENCH'S CALL OF THE CALIBRATION BENCH (model/stream.py)

@@ -5,8 +5,6 @@
 | s2i_sh.sv | the model (module s2i_sh_model): held output and comparator decision, one per clock, parameter-file reader, seeded noise |
 | tb_stream.sv, run_stream.sh | stream bench: input file in, held output of each sample out, fixed trim code, noise on or off |
 | tb_cal.sv | calibration bench: seeded power-ups of a trim search against the model's comparator |
-| cal_compare.py | comparison of the trim-search rules on tb_cal (Verilator) |
-| rules/ | the rules that lost the comparison, kept as its record (the winner is rtl/s2i_cal.sv) |
 | params/ideal.par | every error zero, ideal DAC, no noise: the tests' reference point, not a fit |
 
 ## Equations
@@ -33,7 +31,6 @@ number stops the bench with a non-zero exit; nothing has a default.
     model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=0
     model/run_stream.sh +params=FILE +input=FILE +output=FILE +trim=16 +noise=1 +seed=1
     make model-cal MODEL_PARAMS=FILE POWERUPS=20000      # tb_cal on rtl/s2i_cal.sv (Icarus)
-    make model-compare                                   # the table below (Verilator)
     .venv/bin/python -m pytest -q tests/test_model.py
 
 The stream bench takes the input file as one period of a periodic input: sample 0's previous
@@ -50,10 +47,13 @@ both).
 
 ## Comparison of the trim searches
 
-`make model-compare` (model/cal_compare.py), run on the sources of the commit that wrote this
-table: 200 000 power-ups a cell,
-seed 1, ideal DAC (250 nA LSB), noise per decision split evenly between sigma_frozen and
-sigma_hold. Share of power-ups whose trimmed error exceeds 200 nA, in ppm:
+This study chose the decision rule of rtl/s2i_cal.sv and is finished. Its code left the product:
+the comparison script (model/cal_compare.py, `make model-compare`, which built each rule with
+Verilator around tb_cal) and the three rules that lost (model/rules/) are in the project's history
+at commit 80dff33, unchanged since commit b8a3ffd, whose sources gave the table below. Each cell
+is 200 000 power-ups, seed 1, ideal DAC (250 nA LSB), with the noise per decision split evenly
+between sigma_frozen and sigma_hold. Share of power-ups whose trimmed error exceeds 200 nA, in
+ppm:
 
 | noise per decision | thr, path | single-shot (shipped before) | majority of 7 per bit | R9 redundant, 19 final votes | R9 redundant, 31 final votes | SAR + 32-trial tracking mean (rtl/s2i_cal.sv) |
 |---|---|---|---|---|---|---|
@@ -71,13 +71,14 @@ sigma_hold. Share of power-ups whose trimmed error exceeds 200 nA, in ppm:
 | 120 nA | +17, -17 nA | 149840 | 30830 | 9175 | 7025 | 10475 |
 | cycles, reset release to cal_done (every power-up) | | 8 | 38 | 28 | 40 | 40 |
 
-The rules (each with s2i_cal's ports, 3 set-up cycles first, synthesisable):
+The rules (each with s2i_cal's ports, 3 set-up cycles first, synthesisable; the first three
+were model/rules/s2i_cal_single.sv, s2i_cal_majority.sv and s2i_cal_redundant.sv at commit
+80dff33):
 
-- single-shot: rules/s2i_cal_single.sv, the search as it shipped (5 bit trials, MSB first).
-- majority of N per bit: rules/s2i_cal_majority.sv, 7 votes a bit (the most within 40 cycles).
-- R9 redundant: rules/s2i_cal_redundant.sv, 5 single-shot bit trials, one single-shot trial one
-  code up (kept if it says "below"), then VOTES trials at the code, whose majority may step it
-  one code down.
+- single-shot: the search as it shipped (5 bit trials, MSB first).
+- majority of N per bit: 7 votes a bit (the most within 40 cycles).
+- R9 redundant: 5 single-shot bit trials, one single-shot trial one code up (kept if it says
+  "below"), then VOTES trials at the code, whose majority may step it one code down.
 - tracking (chosen, rtl/s2i_cal.sv): 5 single-shot bit trials, then 32 trials of an up/down walk
   (cmp = 1: one code down, cmp = 0: one code up) on a position 0-32 (32 tried at code 31); the
   final code is the floor of the mean of the 32 positions tried (sum >> 5), at most 31.
