@@ -178,8 +178,7 @@ Runs named here:
      - blocking
      - a start-up device in s2i_bias pulls vbpi down while vbnci is low and turns off once it
        rises; a start-up bench ramps the supply and the pin currents from zero
-     - startup: t_io_us, t_dac_us, t_start_us, every corner (project row bias_startup, at most
-       10 us)
+     - startup: t_io_us, t_dac_us, t_start_us, every corner (row bias_startup, at most 10 us)
      - closed: Io's unit within 1 % at 1.9-2.2 us and the trim DAC's at 7.8-8.5 us from the
        start of a 1 us ramp (startup bench, commit 3b84539); the DAC's gate line, which rose
        with vdd, needed its own start-up device

@@ -178,5 +178,3 @@ What is not met is on signoff/pending, which CI prints, each with its attempts a
   and 85 C (-33.2 nA at commit 3df7c29, -39.6 nA on the schematic of commit 61956e2), against
   the plan's 20 nA; three comparator attempts are in doc/failures.md, and the trimmed rows hold
   there (52 and 71 nA).
-- lock_startup_note: the locked limits say no block is self-biased; Io's precision chain is, and
-  its start-up is shown by the project's row bias_startup.
