@@ -13,6 +13,9 @@ Every figure below names its run. Unless a line says otherwise, it is from the C
 61956e2 (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
 signoff/s2i_sh.toml), simulated with the extracted core at three corners: tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C).
+The run wrote its reports under build/signoff/NAME/ for each configuration. The core is cleared
+by DRC (KLayout and Magic) and LVS (netgen), and every bench simulates its capacitance-only
+extraction.
 
 ## Block diagram
 
@@ -35,6 +38,17 @@ phase 2 the held current leaves through the output stage: Io (95 uA) plus the tr
 memory's current, to the next cell, or during calibration to the comparator node C, where it
 meets the reference drawn at iref. The search s2i_cal (rtl/s2i_cal.sv) reads the comparator once
 a cycle and sets the trim code.
+
+| block | file | what it holds |
+|---|---|---|
+| s2i_sh | ip/s2i_sh.spice | top level, instances only |
+| s2i_core | ip/s2i_core.spice, layout/s2i_core.py | J, Mc, Mf, Sc, Sf, Sr, Sin, Sdmp, in-dump; the drawn block |
+| s2i_out | ip/s2i_out.spice | Io, NMOS and PMOS cascodes, So, output steering, out-dump |
+| s2i_dac | ip/s2i_dac.spice | 5-bit binary-weighted PMOS trim DAC, 31 repeated units (typed out by ip/gen_dac.py) |
+| s2i_cmp | ip/s2i_cmp.spice | transimpedance comparator (NMOS input at the next cell's level, current-source loads), auto-zeroed gain chain, latch, iref common gate on its own replica, iref dump, half LSB |
+| s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias: Io's precision chain in strong inversion with its start-up devices, and a moderate-inversion line for vbpo and the other plain sinks |
+| s2i_drv | ip/s2i_drv.spice | phase drivers and gating, sky130_fd_sc_hd cells |
+| s2i_cal | rtl/s2i_cal.sv | trim search, clocked by p1b's rising edge: 5 single-shot bit trials, then 32 up/down tracking trials whose mean is the code; 40 cycles |
 
 ## Pins
 
@@ -68,8 +82,9 @@ single-shot bit trials, then 32 up/down tracking trials whose mean is the final 
 then rises and the code holds until the next reset. During calibration iout carries no sample.
 
 Recalibration: the trim cancels the error at the supply and temperature where it is made, and
-the code then holds while the error moves (rows trim_drift_supply and trim_drift_temp: up to
-126 nA per 100 mV and 39 nA per 10 K). Calibrate again, with a pulse on s2i_cal's rst_n, once the
+the code then holds while the error moves (rows trim_drift_supply and trim_drift_temp, bench drift
+with the code held, local slopes at the three corners: up to 126 nA per 100 mV and 39 nA per
+10 K). Calibrate again, with a pulse on s2i_cal's rst_n, once the
 supply has moved by more than 50 mV or the temperature by more than 15 K since the last
 calibration: the least moves over the three corners (60 mV at tt, 19 K at slow_cold, rows
 recal_supply_step and recal_temp_step) that use the 75 nA which the trimmed limit of 200 nA
@@ -115,8 +130,10 @@ print; "layout" is the core's own configuration. The drift rows are local slopes
 a 10 K move into the range at each corner, with the trim code held.
 
 Calibration on the model (model bench, 20 000 power-ups on each corner's fitted parameters, the
-whole held noise on every decision): 3600 / 4400 / 4550 ppm of power-ups trimmed beyond 200 nA,
-worst 248 / 264 / 248 nA, 40 cycles.
+untrimmed error spread evenly over the window, the whole held noise on every decision):
+3600 / 4400 / 4550 ppm of power-ups trimmed beyond 200 nA at tt / slow_cold / fast_hot, worst
+248 / 264 / 248 nA, 40 cycles. The goal of one power-up in a thousand is not reached (open items
+below).
 
 ## Curves
 
@@ -146,10 +163,64 @@ phase 2 held on after the phase; the dashed line is where the next cell's fine s
 
 ![s2i_core](s2i_core_layout.png)
 
-The drawn core (layout/s2i_core.py; 56.3 x 37.3 um, 2100 um2): the source row in its n-well and
-ntap ring at the top; the memory row (five coarse and five fine units interdigitated, shorted
-dummies at the ends) in its ptap guard ring below, the switches beside the gates they serve, and
-the input switches and in-dump at the bottom behind a vss shield.
+The drawn core (layout/s2i_core.py, picture by `make picture`; 56.3 x 37.3 um, 2100 um2). The
+n-well at the top holds the source row inside its ntap ring: ten J units and their cascodes,
+symmetric about the centre, with a shorted dummy at each end. Below, inside the ptap guard ring,
+is the memory row, five coarse and five fine units interdigitated ABBAABBAAB with shorted dummies,
+with gc's strap above it and gf's below. Sc and Sr sit on the left, Sf on the right, and the input
+switches with the five-unit in-dump at the bottom behind a vss shield. Extraction gives x 17.6 fF
+of wiring (1.65 fF of it to gc, 1.42 fF to gf) and the core 163 fF of wiring in all. How the
+layout got there is in doc/failures.md (Drawn core).
+
+## Untrimmed error in two parts
+
+whole reads the untrimmed error at code 16 in reset, in cycle 6. The core part is the 50 uA input
+less the current that the cell sinks through the NMOS cascode, and the source part is
+Io + Idac(16) less 100 uA. The trim window reaches untrimmed errors from -3.75 to +4.0 uA, and its
+centre is +125 nA.
+
+| | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
+|---|---|---|---|---|---|
+| core part | +1674 nA | +1821 nA | +1797 nA | mean +1823, sigma 78 nA | mean +1388, sigma 64 nA |
+| source part | -1417 nA | -1598 nA | -1285 nA | mean -1631, sigma 359 nA | mean -1477, sigma 268 nA |
+| untrimmed error | +257 nA | +223 nA | +512 nA | -419 to +820 nA, sigma 356 nA | -525 to +367 nA, sigma 266 nA |
+| trimmed error | 21.4 nA | 9.3 nA | 26.3 nA | 2 to 161 nA, mean 67 nA | 6 to 127 nA, mean 63 nA |
+
+The untrimmed figures are read once the memories have converged from the operating point. Read in
+cycle 3 they sat 33-54 nA lower (design review R17). Reset is released at 283 ns. The Monte Carlo
+samples differ from those of earlier runs because, with the units of each array merged into one
+instance, each sample draws one mismatch per instance, scaled to its units.
+
+## Held noise
+
+The held noise is an estimate from .noise in two static phases, since ngspice has no periodic
+noise analysis. The frozen part is the noise that Mf's gate holds when Sf opens, and the hold part
+is the output current noise in phase 2 up to the next cell's fine-sample noise bandwidth.
+
+| noise | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| frozen part | 79.4 nA | 80.3 nA | 78.8 nA |
+| hold part | 82.3 nA | 85.6 nA | 77.9 nA |
+| total | 114 nA | 117 nA | 111 nA |
+| noise bandwidth | 159 MHz | 218 MHz | 140 MHz |
+
+The stretch row is out of reach as the cell stands. At tt on the schematic (commit 61956e2,
+ngspice's per-device noise summary) the hold part holds Mf 34.7 nA, Mc 34.1 nA, J 32.8 nA, Io
+20.1 nA and s2i_bias's lines 42.2 nA in all, and the frozen part Mf 39.1 nA, Mc 38.4 nA and J
+36.6 nA. The two memories alone leave 73 nA, and their gm is set by the fine loop's settling and
+x's headroom (design review R11). Three attempts on scratch copies, the best 101 nA at tt with all
+three together, are in doc/failures.md (Noise bench). The sine test's SNDR on the transistors
+(no noise) is 60.3, 55.2 and 61.2 dB at tt, slow_cold and fast_hot (model bench).
+
+## Comparator threshold
+
+The comparator's effective threshold has no row. `signoff sim signoff/s2i_sh.toml cmp_threshold`
+runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. At
+commit 3df7c29 of the comparator work (the comparator of the CI run of commit 61956e2, before its
+equal units became one instance each) the threshold was -3.2 / +10.4 / -9.1 nA and the path
+difference -8.6 / -14.8 / -12.6 nA at tt / slow_cold / fast_hot, and -9.8 nA and -33.2 nA at ss,
+1.62 V, 85 C. On the schematic of commit 61956e2 the path difference there reads -39.6 nA
+(doc/failures.md, Comparator threshold).
 
 ## The model and its use
 
@@ -157,7 +228,7 @@ model/s2i_sh.sv is a real-number SystemVerilog model of the cell, one held outpu
 a cubic held error in the input, the settling residue of the previous sample and the input's move
 during the hold, the trim DAC by code, the comparator's effective threshold and path difference,
 and the held noise as two seeded Gaussian parts. The model bench (bench model) fits its parameters
-at each corner from transistor decks (model/README.md, README's Model bench), checks its THD
+at each corner from transistor decks (model/README.md, Model bench), checks its THD
 against the transistors' sine test (row model_thd_agreement) and runs the long records: the SNDR
 test and the calibration statistics (cal_fail_ppm). Use it for system simulation of a converter
 or filter built from s2i_sh, with the parameter file of the corner (written by the model bench

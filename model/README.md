@@ -1,10 +1,11 @@
-# Real-number model of s2i_sh and its calibration bench
+# Real-number model of s2i_sh, its benches and the model bench
 
 | file | what it holds |
 |---|---|
 | s2i_sh.sv | the model (module s2i_sh_model): held output and comparator decision, one per clock, parameter-file reader, seeded noise |
 | tb_stream.sv, run_stream.sh | stream bench: input file in, held output of each sample out, fixed trim code, noise on or off |
 | tb_cal.sv | calibration bench: seeded power-ups of a trim search against the model's comparator |
+| model_bench.py, fit.py, spice.py, stream.py | the model bench: transistor decks, parameter fit, stream and calibration runs |
 | params/ideal.par | every error zero, ideal DAC, no noise: the tests' reference point, not a fit |
 
 ## Equations
@@ -44,6 +45,74 @@ the search clocked once per cycle; it prints cal_fail_ppm, cal_fail_count, cycle
 cycles_worst (edges from reset release to cal_done) and trimmed_error_worst_a. The same bench
 gives the same figures in Icarus and Verilator (checked at 120 nA, 20000 power-ups: 1700 ppm in
 both).
+
+## Model bench
+
+`model` is a command bench (model/model_bench.py). At its corner it runs five decks on the
+transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in two lanes of one thread each: the
+sine deck beside the other four, which run one after the other.
+
+- benches/model_dc.sp: code 16 held through kit buffers, the input on nine levels from 25 to
+  75 uA for six cycles each, each level entered and left by a step in phase 2.
+- benches/model_dac.sp: input at midscale, codes 16, 17, 18, 20, 24, 0, 31, 15, 16.
+- cmp_threshold, noise and sine.
+
+It fits the parameters of the model (fit.py, equations above), writes them to
+$SIGNOFF_DIR/s2i_sh.params, and runs the stream testbench (tb_stream.sv, Icarus) on the sine
+test's 128 samples without noise and on 4096 samples of 83 cycles of 506.6 kHz with noise
+(seed 1). The noiseless model output must equal the model's equation (computed in Python) to
+1 pA, and the noise must be the parameters' within 20 %. Last it runs the calibration bench
+(tb_cal.sv, Icarus) on rtl/s2i_cal.sv with these parameters: 20 000 power-ups, the untrimmed
+error spread evenly over the window, the corner's held noise on every decision (cal_fail_ppm,
+cal_cycles_worst).
+
+The parameters are fitted as follows:
+
+- e0..e3: a cubic fit of the held error on the steady samples (the fourth and fifth cycle of each
+  level: input unchanged for three cycles, not moving in the hold).
+- k_prev, k_next: least squares, against the cubic, of the first sample after each of nine steps
+  against (i[n-1] - i[n]), and of each sample whose input steps 24 ns into its cycle against
+  (i[n+1] - i[n]).
+- w0..w4: least squares of the second cycle at each code, with a drift linear in time beside.
+- thr, path: cmp_threshold's thr_na and path_na as they stand, both with the model's signs. thr is
+  the current into c at the flip point less the iref pin's current and the half LSB, and path is
+  the current into c less the load current of the same sample. i_half stays at its nominal
+  125 nA, its deviation being in thr.
+- sigma_frozen, sigma_hold: the noise bench's frozen_na and hold_na.
+
+Figures of the model bench in the CI run of commit 61956e2:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| THD, transistors (sine deck) | -64.66 dBc | -57.08 dBc | -66.08 dBc |
+| THD, model | -66.75 dBc | -55.67 dBc | -66.24 dBc |
+| thd_delta_db | 2.09 dB | 1.41 dB | 0.16 dB |
+| SNDR, model, 4096 samples with noise | 43.50 dB | 43.00 dB | 43.78 dB |
+| SNDR, transistors (sine deck, no noise) | 60.30 dB | 55.18 dB | 61.24 dB |
+| cal_fail_ppm (20 000 power-ups), worst trimmed error | 3600 ppm, 248 nA | 4400 ppm, 264 nA | 4550 ppm, 248 nA |
+| e0 | +256.6 nA | +224.8 nA | +511.2 nA |
+| e1 | 0.01537 | 0.02202 | 0.01402 |
+| e2 | -36.2 /A | -128.8 /A | -38.4 /A |
+| e3 | 9.16e4 /A^2 | 7.67e4 /A^2 | -7.95e4 /A^2 |
+| k_prev | 2.76e-3 | 9.17e-3 | 3.67e-3 |
+| k_next | -4.23e-4 | -4.12e-4 | -4.36e-4 |
+| w0..w4 | 249, 497, 996, 1990, 3978 nA | 247, 495, 990, 1978, 3954 nA | 250, 500, 999, 1996, 3992 nA |
+| thr, path | +4.7, -13.4 nA | +9.8, -11.0 nA | +3.1, -20.1 nA |
+| sigma_frozen, sigma_hold | 79.4, 82.3 nA | 80.3, 85.6 nA | 78.8, 77.9 nA |
+| rms of the cubic fit | 2.5 nA | 3.1 nA | 2.1 nA |
+| step left after one, two cycles (not in the model) | 4.2e-4, 1.3e-4 | 16.9e-4, 3.2e-4 | 6.2e-4, 0.9e-4 |
+
+The THD is the curve's. k_prev and k_next are linear in the input and make no harmonics, so the
+agreement rests on e2 and e3 from the steady samples. The steady samples scatter from one cycle
+to the next at the same input (the transient's own accuracy at reltol 1e-4 and a 0.5 ns step
+ceiling), which is the cubic fit's residual of 2.1-3.1 nA in the table. e3 rests on a few nA at
+the ends of the range and moved with the netlist (5.77e5 /A^2 at tt in the CI run of commit
+77b051b), and with it the agreement at tt went from 1.03 to 2.09 dB.
+
+The model's SNDR is set by the held noise: 114 nA rms against the 17.7 uA rms tone allow 43.8 dB,
+so the stretch row falls with held_noise. The first sample after a step carried 1.6e-3 to 3.1e-3
+of it at tt, depending on the step, in the model bench's first runs (commit c1aab01, model_fit.txt
+in the run folder). The model takes one k_prev.
 
 ## Comparison of the trim searches
 
@@ -99,3 +168,5 @@ Chosen: the tracking rule, lowest share at every noise with thr = path (0 and -1
 at every power-up, within the 40-cycle row. At 80 nA it reaches 120 ppm; at 100-120 nA it is at
 or above 550 ppm, so one power-up in a thousand still needs the decision noise near 100 nA or
 below (R9, R11).
+Against the single-shot search that it replaced, it leaves 120 ppm of power-ups beyond 200 nA
+where that search left 5.7 % (80 nA), and 1590 ppm against 13.9 % (120 nA), with thr = path = 0.
