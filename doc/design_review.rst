@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R8), the first circuit was reviewed
 against it (S1 to S3), the revision after the first build was reviewed again (R9 to R13), and the
 circuit of that revision (the precision Io chain and the reworked comparator) was reviewed by
-reading and scratch simulation (R14 to R16), and so was the drawn core (R17 and R18).
-Each review worked concrete cases through the design by reading. Every case below held for the
+reading and scratch simulation (R14 to R16), and so was the drawn core (R17 and R18). The
+signed-off build and Revision 2 of the plan were reviewed last (R19 to R28, in their own section
+below). Each review worked concrete cases through the design by reading. Every case below held for the
 design as it stood then. The fix is in the circuit, bench or logic named, and the last two
 columns give the test or run that covers it and its state today.
 
@@ -231,3 +232,161 @@ Runs named here:
        228 ohm at a memory drain), whole at slow_cold
      - closed: function 635 nA against 611 nA with "c", trimmed 111 nA against 145 nA, untrimmed
        -213 nA against -168 nA (commit 405ea59's layout)
+
+Review of the signed-off build and of Revision 2
+------------------------------------------------
+
+The build of commit 80dff33 was read whole (netlists, decks, search, layout script and records),
+and four scratch decks were run on a clean clone of it at the three corners: full-scale steps,
+out-of-range inputs, reset during calibration, and a supply move after the trim (R19 to R23).
+Revision 2 of the plan, which answers them, was then read against the specification and the
+landed IP (R24 to R28). The fixes and tests below are planned, and every row stays open until its
+work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R19
+     - the power-up trim does not hold over the supply range. Trimmed at each corner's own supply,
+       then moved to the other end of 1.62-1.98 V with the code held, the held midscale error
+       reached +243 nA (tt, to 1.98 V), +386 nA (slow_cold, 1.62 to 1.98 V) and -346 nA
+       (fast_hot, 1.98 to 1.62 V) in the scratch supply decks on commit 80dff33. The drift
+       bench's local slopes (126 / 1 / 108 nA per 100 mV, CI 61956e2) hide this, because the
+       dependence is far from linear. By hand, the channel and overlap charge of Sf on gf, which
+       scale with the clock's high level (vdd), come near the tt slope
+     - blocking
+     - half-size dummy switches in antiphase on Mf's and Mc's gates (gf, gc) cancel the charge
+       that follows vdd, and the NMOS cascode at Y is regulated so that x in phase 2 does not
+       follow Y; the memory switches stay plain NMOS
+     - bench supply: trims at the corner's own supply, moves both rails to 1.62 V and 1.98 V
+       with the code held, and reads the held midscale error (project row
+       dc_error_supply_range, at most 200 nA, every corner) and the move at a fixed code (goal
+       25 nA)
+     - open
+   * - R20
+     - the recalibration rule does not keep the error within 200 nA. A part trimmed at tt to
+       -110 nA (inside the half-LSB rounding), then given 49 mV of supply sag and 14 K of
+       warming, both inside the rule's 50 mV and 15 K, reads about -201 nA by the drift bench's
+       slopes at tt (CI 61956e2). The rule spends 75 nA on drift, while the Monte Carlo residuals
+       reach 161 nA and decision noise leaves 0.4 % of power-ups beyond 200 nA (CI 61956e2)
+     - major
+     - the rule derived from 200 nA less the worst calibrated residual, with supply and
+       temperature moves combined, once R19 is fixed; a recalibration that the user can request
+       without a reset
+     - the recalibration work that follows (not built yet)
+     - open
+   * - R21
+     - a full-scale step is not settled in the next sample. The model's fit reads k_prev 0.28 /
+       0.92 / 0.37 % at tt / slow_cold / fast_hot (model bench, CI 61956e2), so the first sample
+       after a 50 uA step is off by 138 / 458 / 184 nA, and the residue falls about 5 times a
+       cycle, a time constant near 24 ns that is longer than any loop of the cell. The settling
+       row reads the output phase alone against the same held sample and cannot see it
+     - major
+     - find the slow node (a bias line kicked by x's swing, such as vbp, vbpc or vbpci, is the
+       first suspect), then remove its coupling or lower its impedance with current
+     - bench step: samples n+1 to n+4 after a 50 uA step in both directions, clocks running,
+       against the steady sample (project row step_residue, at most 0.1 % of the step in the
+       first sample, every corner)
+     - open
+   * - R22
+     - the gain error is large for an S2I cell. The fit's e1 is 1.5 / 2.2 / 1.4 % (385 / 550 /
+       350 nA at 25 uA from midscale, model bench, CI 61956e2), most of the function row's
+       340 / 641 / 287 nA. Full-scale steps every cycle, in reset, deviate by up to 327 nA from
+       their mean (scratch step deck on commit 80dff33)
+     - minor
+     - find its parts (X's level in phase 2 against the fine step, the output conductances, the
+       cascodes at Y) and reduce what is cheap
+     - whole prints gain_error_pct from its 25 and 75 uA samples (stretch row gain_error_pct,
+       goal 0.5 %)
+     - open
+   * - R23
+     - the IP cannot be placed. One block of six is drawn, and Io's 19 units and their 8-unit
+       diode sit in two blocks, so they cannot share a centroid against gradients
+     - major
+     - draw s2i_out, s2i_dac, s2i_bias and s2i_cmp with the matching each needs (Io and its diode
+       in one array, the DAC's 31 units and its reference in common centroid), each with a
+       configuration of kind analog and one row
+     - the drawing work that follows (not built yet)
+     - open
+   * - R24
+     - the 200 nA budget had no room for drift. Trimmed at tt at 1.8 V, rounding 125 + iref
+       shunt 30 + threshold 20 + path 20 nA make 195 nA before any move, and a 50 nA supply
+       budget makes 245 nA at 1.62 V. The path already reads 33 to 47 nA at ss, 1.62 V, 85 C
+       (ct2 with its mismatch samples) and decision noise leaves 0.4 % of power-ups beyond
+       200 nA, so a rule of 200 nA less the worst residual leaves 5 nA or less
+     - major
+     - one 200 nA table with drift in it: the supply move at most 25 nA once the offsets shrink
+       to about 50 nA, the temperature move left to recalibration, the supply row read at the
+       code found, and the rule derived for the worst part
+     - the datasheet's budget table
+     - open
+   * - R25
+     - a switch high level that does not follow vdd starves Sc. At 75 uA, ss, 1.62 V, -40 C,
+       Mc's Vgs of 0.73 V leaves Sc 150-200 mV of overdrive. 0.1 V of regulator dropout would
+       raise Sc's on-resistance 2 to 3 times, take the coarse loop's time constant from 3 ns to
+       6-9 ns against p1a's 8.5 ns, and hand the fine loop 12-20 uA instead of 3 uA. The same
+       loss in Sf took the next sample from 0.020 % to 0.105 % when its width fell from 2 to
+       1.5 um (R16)
+     - major
+     - the dummy switches of R19 leave the drivers' high level at vdd, so Sc's overdrive at that
+       corner stays at least today's
+     - settle and whole at slow_cold
+     - open
+   * - R26
+     - decoupling alone cannot bring the step residue to 0.1 %. At slow_cold the residue is
+       0.92 %, falling 5 times a cycle (time constant about 25 ns). m times the line's
+       capacitance gives 0.92 % x 5^(1-1/m)/m, so 0.1 % needs m near 45: a 1.1 us time constant
+       that carries 2.8 % of every step into later samples and needs about 5 us to settle at
+       start-up, where bias_startup has 1.5 us to spare
+     - major
+     - remove the coupling, or lower the node's impedance with current (2.4 to 5.7 times its
+       branch current by hand); supply_current (105 uA spare) and bias_startup rerun
+     - with R21 (bench step, row step_residue); supply_current and bias_startup
+     - open
+   * - R27
+     - extracting every block breaks CI's time, and layout does not move the Monte Carlo.
+       Separate units (361 transistors against 109 merged) took CI to 39 minutes on eight cores
+       before the merge (CI 77b051b), and every block extracted would take it past 40. mult
+       already scales each merged group's mismatch and SPICE models no gradients, so a common
+       centroid leaves the source part's sigma of 359 nA (CI 61956e2) as it is
+     - major
+     - one extracted whole run timed first; if CI would pass 30 minutes, sign-off on signoff's
+       ``extracted = "path"`` with a netlist built from Magic's, parallel units merged (m=N,
+       mult=N) and capacitance kept, and an unmerged Monte Carlo kept as a make target. The
+       layout's matching is for gradients; the Monte Carlo moves only with sizes
+     - the drawing work that follows (not built yet)
+     - open
+   * - R28
+     - the ibias source's own supply dependence is outside every budget. The output is about
+       9.9 ibias less iin. A user's ibias comes from a PMOS mirror on vdd, whose shunt sits to
+       vdd, while the benches tie the 20 Mohm shunt to ground: from 1.62 to 1.98 V ibias moves
+       18 nA and the output 178 nA (by hand)
+     - major
+     - the supply bench's ibias Norton shunt sits to vdd, and the datasheet states the source
+       resistance needed (about 71 Mohm or more for ibias) and how closely ibias must track iref
+       after the trim
+     - bench supply (row dc_error_supply_range); the datasheet's pin table
+     - open
+
+Lesser points of the same reading:
+
+- the iref pin's compliance and the output resistance it needs in calibration are not stated;
+- whole's convergence check (reltol 1e-3, 0.5 ns ceiling) predates the 40-cycle search and the
+  drawn core;
+- holding reset 10 us after the supply ramp begins is shown only for a 1 us ramp;
+- calibration_cycles stands exactly at its limit of 40.
+
+Found sound by reading:
+
+- every m=N instance carries mult=N, and the kit scales its mismatch by 1/sqrt(l w mult);
+- the drawn core's units are separate instances;
+- after power-down node c drifts low, so the calibration steering switch leaks well under 1 nA;
+- in Revision 2, the recalibration request, the comparator's wake-up (about 20 ns, inside the
+  cycles whose decisions are ignored) and parking the input at midscale.
