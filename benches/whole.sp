@@ -12,7 +12,7 @@ vsupl vddl_s 0 {vdd}
 rsupl vddl_s vddl 0.5
 
 * CLOCKS AND RESET
-xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
 vrst rst_s 0 pwl(0 0 282n 0 283n {vdd})
 rrst rst_s rst_n 100
 
@@ -74,6 +74,9 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .meas tran track_err_na param='max(max(abs(iout25-75u),abs(iout50-50u)),abs(iout75-25u))*1e9'
 .meas tran err25_na param='(iout25-75u)*1e9'
 .meas tran err75_na param='(iout75-25u)*1e9'
+* gain: the held output should fall by exactly the 50 uA between the 25 and 75 uA samples
+.meas tran gain_error_pct param='((iout25-iout75)/50u-1)*100'
+.meas tran gain_error_abs_pct param='abs((iout25-iout75)/50u-1)*100'
 
 * PIN LEVELS (R4, R5)
 * iin and iref in reset, in each phase of a calibration cycle (cycle 11), and after calibration

@@ -1,4 +1,4 @@
-.subckt s2i_bias vdd vss ibias vbp vbpc vbnc vbpo vref_f vbpi vbpci ibdac ibcmp
+.subckt s2i_bias vdd vss ibias vbp vbpc vbnc vbpo vref_f vbpi vbpci ibdac ibcmp vbr
 * N equal units in parallel are one instance with m=N, and mult=N scales its Vth mismatch to that
 * of N units (the kit divides it by sqrt(l*w*mult)): to first order the spread of N separate units.
 * PRECISION REFERENCE
@@ -17,7 +17,10 @@ XMD nd ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.5
 XMDC0 ibdac vbnci nd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBP SINKS
-XMSA vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16 ; 20 uA; J cancels in the held current, so no cascode
+* J cancels in the held current, but not in x's level when Sf opens, which the cascode's
+* regulation holds in phase 2: uncascoded, J rose 1.5 % over 1.62-1.98 V.
+XMSA nsa ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16 ; 20 uA
+XMSAC vbp vbnci nsa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; cascode units at 2.5 uA, as XMIC
 
 * VBNCI
 XPCI vbnci vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 5 uA
@@ -53,6 +56,13 @@ XMSOR rbo vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.
 XMSOF vbpo vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; 20 uA vbpo follower
 XMSC ibcmp vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; 10 uA from the comparator
 XMSI vbpci vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; 5 uA vbpci branch
+
+* VBR
+* The regulated cascode's current sets x in phase 2, so it is cascoded against the supply
+* (uncascoded it rose 2.8 % over 1.62-1.98 V).
+XMSR nsr vbnm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; 10 uA
+XMSRC vbr vbnci nsr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 ; cascode units at 2.5 uA, as XMIC
+XBR vbr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; unit of XNP
 
 * VBP
 XPA pa vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4 ; 4 J units at 20 uA: 1/gm 3 k, settles in 10 ns
@@ -92,6 +102,9 @@ Cvbpi vbpi vss 10f ; est. wire
 Cvbpci vbpci vss 5f ; est. wire
 Cvbnci vbnci vss 5f ; est. wire
 Cvbnm vbnm vss 5f ; est. wire
+Cvbr vbr vss 5f ; est. wire
+Cnsa nsa vss 3f ; est. wire
+Cnsr nsr vss 3f ; est. wire
 Cnrf nrf vss 3f ; est. wire
 Cni ni vss 5f ; est. wire
 Cpi pi vss 5f ; est. wire

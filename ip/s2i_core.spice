@@ -1,4 +1,4 @@
-.subckt s2i_core vdd vss iin x vref_f vbp vbpc s_in s_dmp s_c s_f
+.subckt s2i_core vdd vss iin x vref_f vbp vbpc s_in s_dmp s_c s_f s_fn
 * SOURCE J
 XJ0 jm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 10 units of 5 uA, same unit as Io
 XJ1 jm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -37,6 +37,11 @@ XMF4 x gf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.
 XSC x s_c gc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; coarse loop decays in 2 Ron Cg = 3 ns at slow_cold
 XSR gf s_c vref_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets Mf gate within p1a
 XSF x s_f gf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fine loop pole above X; w=2 settles the next sample to 0.02 % at slow_cold (w=1.5: 0.105 %)
+* SF'S DUMMY
+* Half-size, in antiphase: it takes back the channel and overlap charge that Sf puts on gf as it
+* opens, which scales with the driver's high level (vdd); without it the held output moved 436 nA
+* over 1.62-1.98 V at tt. Sc needs none: the fine step takes the coarse error whatever its size.
+XSFD gf s_fn gf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of Sf
 XSIN iin s_in x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pin near x at 75 uA, slow_cold
 XSDMP iin s_dmp dmp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as Sin
 

@@ -1,4 +1,4 @@
-.subckt s2i_drv vdd vss p1 p1a p1b p2 cal_en s_in s_dmp s_c s_f s_out s_cal s_odmp
+.subckt s2i_drv vdd vss p1 p1a p1b p2 cal_en s_in s_dmp s_c s_f s_out s_cal s_odmp s_fn
 
 * INPUT AND DUMP PAIR
 * Cross-coupled NANDs: each line leaves its high state only after the other
@@ -13,6 +13,8 @@ xfdmp s_dmp vss vss vdd vdd s_dmp_fb sky130_fd_sc_hd__clkbuf_1 ; ~90 ps of overl
 * MEMORY SWITCHES
 xbc p1a vss vss vdd vdd s_c sky130_fd_sc_hd__clkbuf_1 ; Sc and Sr gates 0.42 um, ~7 fF
 xbf p1b vss vss vdd vdd s_f sky130_fd_sc_hd__clkbuf_1 ; Sf gate 0.42 um, ~6 fF
+* The dummy's line follows Sf's line by one gate, so the dummy closes just after Sf has opened.
+xbfn s_f vss vss vdd vdd s_fn sky130_fd_sc_hd__inv_1 ; Sf dummy gate, ~3 fF
 
 * OUTPUT STEERING
 * The steering leaves C ~0.3 ns after p2 falls, so the latch decides on a

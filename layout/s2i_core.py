@@ -12,7 +12,7 @@ Floor plan (y grows upwards):
       source row   Dp | J JC JC J | J JC JC J | ... (5 times) | Dp      J: vbp, JC: vbpc
     ptap ring (vss), the guard ring of the memory array
       Sc (x-gc)    memory row  Dm | A B B A A B B A A B | Dm            A = Mc (gc), B = Mf (gf)
-      Sr (gf-vref_f)                                        Sf (gf-x)
+      Sr (gf-vref_f)                                        Sf (gf-x), its dummy above
       vss shield
       Sin/Sdmp (x-iin-dmp)   in-dump MD (5 units of the memory's size), its strap below
 
@@ -41,6 +41,7 @@ W_J, L_J = 6.0, 2.0        # source unit J, 10 units
 L_JC = 0.5                 # its cascode, 10 units of W_J
 W_M, L_M = 4.8, 3.0        # memory unit, 5 coarse (A) + 5 fine (B); in-dump MD has 5 of them
 W_SC, W_SR, W_SF = 1.0, 1.0, 2.0
+W_SFD = 1.0                # Sf's half-size dummy
 W_SIN = 8.0                # Sin and Sdmp
 L_SW = 0.15
 MEM_ORDER = "ABBAABBAAB"   # interdigitation of the memory row
@@ -290,6 +291,14 @@ box("m2", XR - 0.3, sf.y0 + 0.2, XR + 0.3, XB[1])
 box("m2", sf.col(1) - 0.16, sf.y0 + 0.2, XR, sf.y0 + 0.8)
 stack(sf.col(1), sf.y0 + 0.5 if W_SF > 1.2 else (sf.y0 + sf.y1) / 2, "m1", "m2")
 
+# SF'S DUMMY, above Sf: both columns gf, joined by li under the gate and by met1 to Sf's gf column
+sfd = Row(sf.x0, sf.y1 + 0.6, W_SFD, [(L_SW, "s_fn")], ["gf", "gf"])
+box("li", sfd.col(0) - 0.115, sfd.y0 - 0.25, sfd.col(1) + 0.115, sfd.y0 - 0.08)
+box("li", sfd.col(0) - 0.115, sfd.y0 - 0.25, sfd.col(0) + 0.115, sfd.y0 + 0.3)
+box("li", sfd.col(1) - 0.115, sfd.y0 - 0.25, sfd.col(1) + 0.115, sfd.y0 + 0.3)
+box("m1", sf.col(0) - 0.145, (sf.y0 + sf.y1) / 2, sf.col(0) + 0.145, (sfd.y0 + sfd.y1) / 2)
+sfd_pad = sfd.strap([0], "top")
+
 # BOTTOM ROW: Sin/Sdmp (x | iin | dmp) and the in-dump MD (dmp | vss ...)
 Y_B = gf_bar[2] - 0.3 - 2.6 - W_SIN
 sw = Row(X_M + 3.0, Y_B, W_SIN, [(L_SW, "s_in"), (L_SW, "s_dmp")], ["x", "iin", "dmp"])
@@ -349,6 +358,10 @@ port("vref_f", "m2", RX1 - 1.0, (sr.y0 + sr.y1) / 2 - 0.16, sr.col(0), (sr.y0 + 
 stack(sf.gate(0), sf_pad[2], "li", "m2")
 box("m2", sf.gate(0) - 0.16, sf_pad[2] - 1.0, sf.gate(0) + 0.16, sf_pad[2])
 port("s_f", "m2", sf.gate(0) - 0.16, sf_pad[2] - 1.32, RX2 + 1.0, sf_pad[2] - 1.0)
+
+# s_fn: the dummy's pad up to met3, then to the right edge over x's met2
+stack(sfd.gate(0), sfd_pad[2], "li", "m3")
+port("s_fn", "m3", sfd.gate(0) - 0.25, sfd_pad[2] - 0.25, RX2 + 1.0, sfd_pad[2] + 0.25)
 
 # s_in, s_dmp: pads led sideways on li, then down across the ring on met2; iin between them
 xin = sw.col(0) - 0.6

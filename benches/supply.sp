@@ -1,0 +1,133 @@
+s2i_sh supply: the power-up trim held while the supply moves over 1.62-1.98 V
+.include ../ip/s2i_sh.spice
+.include cal_fixture.spice
+.include next_cell.spice
+.include clocks.spice
+
+* The search trims at the corner's own supply, as whole does. After cal_done both rails (this
+* cell's and the next cell's, one rail) move to 1.62 V and then to 1.98 V with the code held, and
+* the held midscale output is read at each end. The clocks' high level follows the rail.
+* Each move is a 200 ns ramp followed by 300 ns (7 cycles) before the first reading. The slowest
+* lines (Io's gate vbpi and the trim DAC's gate line vbdac, 26 and 40 pF of PMOS gate) follow vdd
+* through their own gate capacitance; each end is read twice, two cycles apart, and the deck fails
+* if the two readings differ by more than 2 nA (settle_na is the larger difference).
+* Figures:
+*   err_trim_na    held midscale error at the trim's own supply (cycle 49)
+*   err_162_na     the same at 1.62 V, code held (cycles 60 and 62)
+*   err_198_na     the same at 1.98 V, code held (cycles 72 and 74)
+*   range_na       the larger magnitude of err_162_na and err_198_na
+*   move_na        err_198_na - err_162_na: the supply dependence at a fixed code (move_abs_na,
+*                  its magnitude)
+* and the move's parts between the two ends (core_move_na: the current the cell sinks through
+* the NMOS cascode; io_move_na: Io; dac_move_na: the rest, the DAC's current into y and the
+* steering; ibias_move_na: the bias pin's current; iin_move_na: the input pin's current).
+
+* SUPPLIES
+* 0.5 ohm in series, as every deck; the move starts 150 ns after cal_done (1850 ns)
+vsup vdd_s 0 pwl(0 {vdd} 2000n {vdd} 2200n 1.62 2500n 1.62 2700n 1.98)
+rsup vdd_s vdd 0.5
+rgnd vss 0 0.05
+rsupl vdd_s vddl 0.5
+
+* CLOCKS AND RESET
+xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+vrst rst_s 0 pwl(0 0 282n 0 283n {vdd})
+rrst rst_s rst_n 100
+
+* NORTON SOURCES AT THE PINS
+iin 0 nin 50u
+rin nin 0 20meg
+cin nin 0 100f
+vmin nin iin 0
+.include pins.spice
+
+* DEVICE UNDER TEST
+xdut vdd vss iin iout iref ibias p1 p1a p1b p2 cal_en trim4 trim3 trim2 trim1 trim0 cmp s2i_sh
+xsar vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fixture vsup={vdd}
+
+* LOAD: THE NEXT CELL
+vmout iout lin 0
+xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
+
+* as whole: default reltol, KLU, a 0.5 ns step ceiling
+.option reltol=1e-3 klu
+.tran 0.2n 3000n 0 0.5n
+
+.include bias_hint.spice
+
+.control
+save i(vmout) i(vmin) i(vmbias) v(cal_done)
+save @m.xdut.xout.xnc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xout.xio.msky130_fd_pr__pfet_01v8_lvt[id]
+run
+let inc = @m.xdut.xout.xnc.msky130_fd_pr__nfet_01v8_lvt[id]
+let iio = @m.xdut.xout.xio.msky130_fd_pr__pfet_01v8_lvt[id]
+* a failed measure leaves the sentinel, and the deck ends with no figure
+foreach m t_done i_trim i_lo1 i_lo2 i_hi1 i_hi2 nc_lo nc_hi io_lo io_hi ib_lo ib_hi in_lo in_hi
+  let $m = 1e30
+end
+meas tran t_done when v(cal_done)=0.9 rise=1
+* readings: mean over 34.5-38.5 ns of the cycle's phase 2, as whole
+meas tran i_trim avg i(vmout) from=1994.5n to=1998.5n
+meas tran i_lo1 avg i(vmout) from=2434.5n to=2438.5n
+meas tran i_lo2 avg i(vmout) from=2514.5n to=2518.5n
+meas tran i_hi1 avg i(vmout) from=2914.5n to=2918.5n
+meas tran i_hi2 avg i(vmout) from=2994.5n to=2998.5n
+meas tran nc_lo avg inc from=2514.5n to=2518.5n
+meas tran nc_hi avg inc from=2994.5n to=2998.5n
+meas tran io_lo avg iio from=2514.5n to=2518.5n
+meas tran io_hi avg iio from=2994.5n to=2998.5n
+meas tran ib_lo avg i(vmbias) from=2514.5n to=2518.5n
+meas tran ib_hi avg i(vmbias) from=2994.5n to=2998.5n
+meas tran in_lo avg i(vmin) from=2514.5n to=2518.5n
+meas tran in_hi avg i(vmin) from=2994.5n to=2998.5n
+set fail = 0
+foreach m t_done i_trim i_lo1 i_lo2 i_hi1 i_hi2 nc_lo nc_hi io_lo io_hi ib_lo ib_hi in_lo in_hi
+  if $m > 1e29
+    echo "supply: measure $m failed, no figure"
+    set fail = 1
+  end
+end
+if $fail = 1
+  quit 1
+end
+let settle_lo = abs(i_lo2 - i_lo1)*1e9
+let settle_hi = abs(i_hi2 - i_hi1)*1e9
+let settle_na = settle_lo
+if settle_hi > settle_lo
+  let settle_na = settle_hi
+end
+if settle_na > 2
+  echo "supply: the held output still moves ($&settle_na nA between readings), no figure"
+  quit 1
+end
+let err_trim_na = (i_trim - 50e-6)*1e9
+let err_162_na = (i_lo2 - 50e-6)*1e9
+let err_198_na = (i_hi2 - 50e-6)*1e9
+let range_na = abs(err_162_na)
+if abs(err_198_na) > range_na
+  let range_na = abs(err_198_na)
+end
+let move_na = err_198_na - err_162_na
+let move_abs_na = abs(move_na)
+let core_move_na = -(nc_hi - nc_lo)*1e9
+let io_move_na = (io_hi - io_lo)*1e9
+let dac_move_na = move_na - core_move_na - io_move_na
+let ibias_move_na = (ib_hi - ib_lo)*1e9
+let iin_move_na = (in_hi - in_lo)*1e9
+let cal_cycles = floor((t_done - 282e-9)/40e-9 + 0.999)
+echo "cal_cycles = $&cal_cycles"
+echo "settle_na = $&settle_na"
+echo "err_trim_na = $&err_trim_na"
+echo "err_162_na = $&err_162_na"
+echo "err_198_na = $&err_198_na"
+echo "range_na = $&range_na"
+echo "move_na = $&move_na"
+echo "move_abs_na = $&move_abs_na"
+echo "core_move_na = $&core_move_na"
+echo "io_move_na = $&io_move_na"
+echo "dac_move_na = $&dac_move_na"
+echo "ibias_move_na = $&ibias_move_na"
+echo "iin_move_na = $&iin_move_na"
+quit
+.endc
+.end
