@@ -78,9 +78,12 @@ XNF nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.
 XDN vss vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 pF: cascode kick decays in 3 ns
 
 * VREF_F
-XPF vref_f vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 ; 10 uA, own branch away from vbnc kicks
-XRF vref_f vref_f vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; Mf unit at its p1a current
-XDF vss vref_f vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.8 pF absorbs the Sr charge
+* Sr joins gf to this line in every p1a while gf still holds the last fine sample, 2 to 25 mV
+* away. What the line has not recovered when Sr opens is a coarse error in the next sample, and it
+* comes back a cycle later through gf, so a step lingered for cycles (design review R21). The line
+* is stiffened with current and has no decoupling capacitor, which would slow it further.
+XPF vref_f vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8 ; 40 uA, own branch away from vbnc kicks
+XRF vref_f vref_f vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=4 mult=4 ; 4 Mf units at Mf's p1a density: gf within 3 % of its kick at Sr's opening at tt (1 unit and 0.8 pF: 22 %)
 
 Cvbp vbp vss 10f ; est. wire
 Cvbpc vbpc vss 10f ; est. wire
