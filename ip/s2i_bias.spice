@@ -72,9 +72,11 @@ XDGO vss gbo vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.5
 XDPO vdd vbpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF decoupling
 
 * VBNC REPLICA
-XPN vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8 ; 40 uA: four Mf units at midscale, 1/gm about 2 k
-XNC vbnc vbnc nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4 ; NMOS cascode unit
-XNF nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=4 mult=4 ; Mf unit
+* In phase 1 So is open and the NMOS cascode's channel ties x to this line, so x's swing after a
+* step kicks it, and its recovery flows back into x while the memories sample.
+XPN vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 mult=16 ; 80 uA, eight Mf units at midscale: at 40 uA the kick left 0.05 % of a 50 uA step in the next sample at tt
+XNC vbnc vbnc nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 mult=8 ; NMOS cascode unit
+XNF nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=8 mult=8 ; Mf unit
 XDN vss vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 pF: cascode kick decays in 3 ns
 
 * VREF_F
