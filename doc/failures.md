@@ -389,3 +389,44 @@ loads). The first two states were not committed; the third is the script of comm
   small" 50 ns into the second run; copies of that run's decks with a 5 ns ramp read 0.0296 /
   0.0202 / 0.0514 % at tt / slow_cold / fast_hot, and with gear integration 0.0255 / 0.0209 /
   0.0474 %; the deck keeps trapezoidal integration, as the other decks do.
+
+## Step residue
+
+Runs here are `signoff sim signoff/s2i_sh.toml step --corner C --samples 0` with the extracted
+core, and scratch copies of their decks run with ngspice in the run's folder (schematic netlist
+where named). Figures are the first held sample after a 50 uA input step against the steady
+sample, worse direction, as a share of the step.
+
+- **A step lingered for cycles** (design review R21). The first sample read 0.311 / 2.24 /
+  0.394 % at tt / slow_cold / fast_hot and the second 0.049 / 0.426 / 0.063 %, falling about
+  five times a cycle (circuit of commit df0b5b8). The bias lines that x's swing reaches were not
+  the carrier: probed on the schematic at slow_cold, vbp, vbpi and vbdac moved by at most
+  0.02 mV in the cycles after the step, and vbpc, vbpci, vbpo and gbo by at most 0.25 mV. The
+  carrier was vref_f. In every phase 1a Sr joins gf, which still holds the last fine sample, to
+  vref_f, and the 10 uA diode with its 0.8 pF had not recovered when Sr opened: gf kept 20-22 %
+  of its kick at tt and 22-30 % at slow_cold. That is a coarse error in the next sample, which
+  the fine memory corrects and hands back to vref_f a cycle later. With vref_f held by an ideal
+  capacitor in scratch copies (schematic), the second sample fell to 0.005 / 0.027 % at tt /
+  slow_cold and the first from 0.277 to 0.126 % at tt. Fix: the branch on four Mf units at
+  40 uA with no capacitor, so gf keeps 2-3 % of its kick at tt: 0.185 / 2.20 / 0.196 %, second
+  sample 0.011 / 0.190 / 0.010 %. Scratch copies at tt (schematic) read 0.208 % with two units
+  and no capacitor and 0.162 % with four units and the capacitor kept, against 0.148 %.
+- **vbnc kicked by x.** After a step x moves 45-70 mV at the start of phase 1, while the coarse
+  gate still holds the old level. So is open then, and the NMOS cascode's channel ties x to vbnc,
+  which moved by up to 6 mV at tt and 9 mV at slow_cold in that phase 1 and flowed back into x
+  while Sc and Sf opened. Held ideal
+  beside vref_f (scratch, schematic), the first sample went from 0.126 to 0.043 % at tt and from
+  0.174 to 0.070 % at fast_hot. The replica now runs at 80 uA on eight units: 0.131 / 2.02 /
+  0.178 % (commit 99043d6). Taking its 0.5 pF away instead left tt at 0.147 % (scratch,
+  schematic, with vref_f fixed).
+- **Coarse loop short of time at slow_cold.** For the step up to 75 uA, gc must rise about
+  100 mV through Sc, whose overdrive is least there. x rises, the input pin rises 0.4 V above its
+  steady level as Sin runs short of overdrive, the pin's charge returns late in phase 1a, and gc
+  is still 20 mV high when Sc opens. The fine memory corrects most of it, but about 40 nA of the
+  held output is left per mV of gc's error there, so 1.9 % of the step remains (schematic). Sc is
+  the lever: at 2 um the same step leaves 0.014 % (scratch, schematic, vref_f held), and Sin at
+  16 um leaves 1.08 %. In the extracted core with both bias fixes, Sc and Sr at 2 um read 0.079 /
+  0.076 / 0.116 % (Sc alone 0.099 / 0.103 / 0.121 %). Not built, since Sc and Sr are in the drawn
+  core. The row stays open (signoff/pending: step_residue).
+- **Cost.** Supply current 468.3 uA at tt (sine, from 395 uA), start-up 8.52 us and settling
+  0.039 % at tt (startup, settle), after both fixes. The step bench takes 43 s at tt on one thread.
