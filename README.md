@@ -106,6 +106,7 @@ drawn.
 | trim_lsb (project row: the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 248.8 nA | | | met |
 | trim_drift_supply, trim_drift_temp (stretch; bench drift, code held) | none | +126 nA/100 mV, -21 nA/10 K | +1 nA/100 mV, -39 nA/10 K | +108 nA/100 mV, -12 nA/10 K | printed |
 | recal_supply_step, recal_temp_step (stretch; moves that use the 75 nA beside the rounding) | none | 60 mV, 36 K | 6136 mV, 19 K | 69 mV, 60 K | printed: recalibrate beyond 50 mV or 15 K |
+| step_residue (project row: first held sample after a 50 uA input step; `signoff sim ... step`, commit 99043d6) | at most 0.1 % | 0.131 % | 2.02 % | 0.178 % | missed, open (signoff/pending) |
 | core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.030 % | 0.020 % | 0.053 % | met |
 | s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; area 2100 um2 (56.3 x 37.3 um) |
 
@@ -381,8 +382,9 @@ with eight or more simulations sharing eight cores (so high):
 | logic, logic_reset (Icarus) | 22 s, under 1 s | 1 each + the logic fault | 0.7 min |
 | flow (ORFS, two OpenROAD threads) | 148 s wall | 1 | 2.5 min |
 | DRC, LVS, extraction, layout fault | 10 s | 1 | 0.2 min |
+| step (measured alone on commit 99043d6) | 43 s | 6 (3 corners, 3 in its fault) | 4.3 min |
 | cmp_threshold | 60-66 s inside the model bench | 0 of its own (no row; `signoff sim` only) | |
-| all | | 79 | about 135 min of thread time |
+| all | | 85 | about 139 min of thread time |
 
 The CI run of commit 61956e2 took 16 min 14 s of wall time on the build machine's eight cores
 (`signoff run -j 8`; 13.4 minutes of it in the benches of signoff/s2i_sh.toml), within the aim of
