@@ -429,4 +429,6 @@ sample, worse direction, as a share of the step.
   0.076 / 0.116 % (Sc alone 0.099 / 0.103 / 0.121 %). Not built, since Sc and Sr are in the drawn
   core. The row stays open (signoff/pending: step_residue).
 - **Cost.** Supply current 468.3 uA at tt (sine, from 395 uA), start-up 8.52 us and settling
-  0.039 % at tt (startup, settle), after both fixes. The step bench takes 43 s at tt on one thread.
+  0.039 % at tt (startup, settle), after both fixes; whole at tt reads function 366 nA, trimmed
+  33.0 nA and untrimmed 270 nA (340, 21.4 and 257 nA in the CI run of commit 61956e2). The step
+  bench takes 43 s at tt on one thread.
