@@ -11,7 +11,7 @@ vsupl vddl_s 0 {vdd}
 rsupl vddl_s vddl 0.5
 
 * CLOCKS
-xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
 
 * TRIM CODE AND CAL_EN
 * Code 16 through the kit buffers the search drives. cal_en rises 10.25 ns into cycle 4, where the

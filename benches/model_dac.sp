@@ -14,7 +14,7 @@ vsupl vddl_s 0 {vdd}
 rsupl vddl_s vddl 0.5
 
 * CLOCKS
-xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
 
 * TRIM CODE AND CAL_EN LOW, through the kit buffers the search drives
 * Code 16 for cycles 0-7, then 17, 18, 20, 24, 0, 31, 15 and 16 for two cycles each. Each code is

@@ -15,7 +15,7 @@ vsupl vddl_s 0 {vdd}
 rsupl vddl_s vddl 0.5
 
 * CLOCKS
-xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
 
 * TRIM CODE 16 AND CAL_EN LOW, through the kit buffers the search drives
 vt4 t4s 0 {vdd}

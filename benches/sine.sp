@@ -13,7 +13,7 @@ rsupl vddl_s vddl 0.5
 
 * CLOCKS; RESET HELD
 * The trim code does not change the harmonics, so the run stays at code 16 with the comparator off.
-xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
 rrst rst_n 0 100
 
 * NORTON SOURCES AT THE PINS

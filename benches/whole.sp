@@ -12,7 +12,7 @@ vsupl vddl_s 0 {vdd}
 rsupl vddl_s vddl 0.5
 
 * CLOCKS AND RESET
-xclk vdd_s p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
+xclk p1 p1a p1b p2 lp1 lp1n lp1a lp1b bench_clocks
 vrst rst_s 0 pwl(0 0 282n 0 283n {vdd})
 rrst rst_s rst_n 100
 

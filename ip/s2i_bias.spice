@@ -82,11 +82,12 @@ XDGO vss gbo vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.5
 XDPO vdd vbpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF decoupling
 
 * VBNC REPLICA
-* In phase 1 So is open and the NMOS cascode's channel ties x to this line, so x's swing after a
-* step kicks it, and its recovery flows back into x while the memories sample.
-XPN vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=16 mult=16 ; 80 uA, eight Mf units at midscale: at 40 uA the kick left 0.05 % of a 50 uA step in the next sample at tt
-XNC vbnc vbnc nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 mult=8 ; NMOS cascode unit
-XNF nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=8 mult=8 ; Mf unit
+* The level that XNK holds the cascode's gate at in phase 1, near its level in phase 2. x's swing
+* kicks it through the cascode's channel in phase 1, and its recovery flows back into x while the
+* memories sample; the short cascode unit (L 0.25) keeps that channel small.
+XPN vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8 ; 40 uA: four Mf units at midscale
+XNC vbnc vbnc nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 ; NMOS cascode unit
+XNF nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=4 mult=4 ; Mf unit
 XDN vss vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 pF: cascode kick decays in 3 ns
 
 * VREF_F
@@ -94,8 +95,8 @@ XDN vss vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * away. What the line has not recovered when Sr opens is a coarse error in the next sample, and it
 * comes back a cycle later through gf, so a step lingered for cycles (design review R21). The line
 * is stiffened with current and has no decoupling capacitor, which would slow it further.
-XPF vref_f vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8 ; 40 uA, own branch away from vbnc kicks
-XRF vref_f vref_f vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=4 mult=4 ; 4 Mf units at Mf's p1a density: gf within 3 % of its kick at Sr's opening at tt (1 unit and 0.8 pF: 22 %)
+XPF vref_f vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4 ; 20 uA, own branch away from vbnc kicks
+XRF vref_f vref_f vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=2 mult=2 ; 2 Mf units at Mf's p1a density (1 unit and 0.8 pF left gf 22 % of its kick at Sr's opening at tt)
 
 Cvbp vbp vss 10f ; est. wire
 Cvbpc vbpc vss 10f ; est. wire

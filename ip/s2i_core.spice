@@ -34,8 +34,8 @@ XMF3 x gf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.
 XMF4 x gf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * SWITCHES
-XSC x s_c gc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; coarse loop decays in 2 Ron Cg = 3 ns at slow_cold
-XSR gf s_c vref_f vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets Mf gate within p1a
+XSC x s_c gc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; coarse loop settles within p1a after a 50 uA step at slow_cold (w=1 left gc 20 mV off: 1.9 % of the step in the next sample)
+XSR gf s_c vref_f vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; resets Mf gate within p1a, as Sc
 XSF x s_f gf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fine loop pole above X; w=2 settles the next sample to 0.02 % at slow_cold (w=1.5: 0.105 %)
 * SF'S DUMMY
 * Half-size, in antiphase: it takes back the channel and overlap charge that Sf puts on gf as it

@@ -1,4 +1,4 @@
-.subckt s2i_out vdd vss x y iout c vbr vbpi vbpci vbnc vbpo s_o s_out s_cal s_odmp
+.subckt s2i_out vdd vss x y iout c vbr vbpi vbpci vbnc vbpo s_i s_o s_out s_cal s_odmp
 * N equal units in parallel are one instance with m=N, and mult=N scales its Vth mismatch to that
 * of N units (the kit divides it by sqrt(l*w*mult)): to first order the spread of N separate units.
 * SOURCE IO
@@ -6,15 +6,18 @@ XIO im vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.
 XIOC y vbpci im vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=19 mult=19 ; cascode unit, as on the diode
 
 * NMOS CASCODE, REGULATED
-* XNB holds x in phase 2 at the level Mf's gate had when Sf opened: it is a fine-memory unit at
-* the fine memory's current per unit, so x sits at Mf's own Vgs whatever the held current and
-* the supply. Y would otherwise pull x through the cascode's output conductance.
-* In phase 1 So is open, and XNK holds the cascode's gate at the replica level vbnc, so the loop
-* starts phase 2 near its final state.
-XNC nd gnc x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=5 mult=5 ; near weak inversion, unit of the vbnc replica
-XNB gnc x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; Mf unit at 10 uA
+* XNB holds x in phase 2 near the level Mf's gate had when Sf opened: it is a fine-memory unit at
+* about the fine memory's current per unit, so x no longer follows the held current or, through
+* the cascode's output conductance, Y and the supply.
+* In phase 1 So is open: XNK holds the cascode's gate at the replica level vbnc, so the loop starts
+* phase 2 near its final state, and XNB's current goes to vdd through XND, so that x's swing in
+* phase 1 does not reach the gate and come back into x through the cascode's channel.
+XNC nd gnc x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5 ; short: in phase 1 its channel loads x, and at L 0.5 it slowed the fine loop (next sample 0.17 % of a step at tt)
+XNB nb x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; Mf unit at 10 uA
 XNP gnc vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 10 uA, moderate inversion: saturated at 0.24 V, slow_cold 1.62 V
-XNK gnc s_o vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clamp: settles gnc within p1a (w=0.42 left it moving into Sf's opening)
+XNS nb s_o gnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 2; a cascode on XNB, gate at vdd
+XND vdd s_i nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 1: XNB's current to vdd at the same drain level
+XNK gnc s_o vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clamp, phase 1 (w=0.42 left gnc moving into Sf's opening)
 XSO y s_o nd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; drain side, keeps its drop off x
 
 * PMOS CASCODE
@@ -32,5 +35,6 @@ Cy y vss 20f ; est. wire
 Cim im vss 10f ; est. wire
 Cnd nd vss 5f ; est. wire
 Cgnc gnc vss 5f ; est. wire
+Cnb nb vss 3f ; est. wire
 Co o vss 10f ; est. wire
 .ends

@@ -18,7 +18,7 @@ xcore vdd vss iin x vref_f vbp vbpc s_in s_dmp s_c s_f s_fn s2i_core
 
 * OUTPUT STAGE
 * So shares the /p1 line with Sdmp, so X is handed from Sin to So with no gap.
-xout vdd vss x y iout c vbr vbpi vbpci vbnc vbpo s_dmp s_out s_cal s_odmp s2i_out
+xout vdd vss x y iout c vbr vbpi vbpci vbnc vbpo s_in s_dmp s_out s_cal s_odmp s2i_out
 
 * TRIM DAC
 xdac vdd vss y ibdac vbdac trim4 trim3 trim2 trim1 trim0 s2i_dac

@@ -40,7 +40,7 @@ import klayout.db as db
 W_J, L_J = 6.0, 2.0        # source unit J, 10 units
 L_JC = 0.5                 # its cascode, 10 units of W_J
 W_M, L_M = 4.8, 3.0        # memory unit, 5 coarse (A) + 5 fine (B); in-dump MD has 5 of them
-W_SC, W_SR, W_SF = 1.0, 1.0, 2.0
+W_SC, W_SR, W_SF = 2.0, 2.0, 2.0
 W_SFD = 1.0                # Sf's half-size dummy
 W_SIN = 8.0                # Sin and Sdmp
 L_SW = 0.15
