@@ -63,6 +63,9 @@ ccx xac 0 1
 gcn 0 xdut.xout.gnc xdut.x xac 0
 itest 0 xdut.xout.gnc dc 0 ac 1
 
+* the operating point of phase 2 needs a start near the loop's level
+.nodeset v(xdut.xout.gnc)=1.3 v(xdut.xout.nb)=1.05 v(xload.xout.gnc)=1.3
+
 .control
 let pm = vector(3)
 let fc = vector(3)

@@ -17,6 +17,7 @@ XNB nb x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.1
 XNP gnc vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 10 uA, moderate inversion: saturated at 0.24 V, slow_cold 1.62 V
 XNS nb s_o gnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 2; a cascode on XNB, gate at vdd
 XND vdd s_i nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 1: XNB's current to vdd at the same drain level
+XNCC vss gnc vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.15 pF: loop crossover near 150 MHz, below x's pole (without: 290 MHz, 48 deg at tt)
 XNK gnc s_o vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clamp, phase 1 (w=0.42 left gnc moving into Sf's opening)
 XSO y s_o nd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; drain side, keeps its drop off x
 
