@@ -432,3 +432,83 @@ sample, worse direction, as a share of the step.
   0.039 % at tt (startup, settle), after both fixes; whole at tt reads function 366 nA, trimmed
   33.0 nA and untrimmed 270 nA (340, 21.4 and 257 nA in the CI run of commit 61956e2). The step
   bench takes 43 s at tt on one thread.
+
+## Held output over the supply range
+
+Scratch copies of the drift deck with the schematic core, code 16 in reset, the held midscale
+output read in cycle 7 with both rails at 1.62, 1.8 and 1.98 V (one deck a supply), at the three
+corners. Moves are from 1.62 to 1.98 V at tt / slow_cold / fast_hot.
+
+- **Symptom.** The held output moved +436 / +436 / +379 nA over the range at a fixed code (design
+  review R19). Split by block: Sf's charge on gf (Mf's current just before and after Sf opens)
+  +491 / +510 / +434 nA; x in phase 2 against x in phase 1b, through the cascode, about
+  -110 nA (x in phase 2 rose 12.6 mV at tt, 9 mV of it from vbnc, whose replica current comes
+  from an uncascoded PMOS with 0.25-0.6 V across it); Io +49 / +87 / +37 nA (its sinks sit 50 mV
+  above their Vdsat and its cascodes have a gain near 15); the DAC +4 nA; the pins nothing, with
+  ibias's shunt to ground.
+- **Sf's charge.** The channel and overlap charge of Sf follow the driver's high level, vdd.
+  A half-size dummy on gf in antiphase (XSFD, its line one inverter after Sf's) took Sf's step on
+  Mf from about 1.6 uA to 0.13 uA and the move to -115 / -214 / -110 nA, now led by x in phase 2.
+  A half-size dummy on Sc as well made it worse once x was regulated (-36 / -31 / -52 nA against
+  -11 / -9 / -27 nA without it): the fine step takes the coarse error whatever its size, and Sc's
+  charge only moves Mf's level in phase 1b. Sc has none.
+- **x in phase 2.** The NMOS cascode's gate is regulated in phase 2 (s2i_out, XNB): attempts in
+  order. (1) One boost transistor fed by two J units from vbp, uncascoded: x in phase 2 still
+  moved 5.9 mV, the J units near triode at 0.35 V. (2) A five-transistor amplifier against
+  vref_f with a PMOS mirror load: the output-side load near triode at 1.62 V left x 6.6 mV low,
+  and the slow mirror pole made x ring into the phase (held output -208 nA at tt). (3) One boost
+  transistor, a fine-memory unit, fed from a 10 uA PMOS line of its own (W 40, L 2): the clamp
+  that holds the gate at vbnc in phase 1 at W 0.42 left the gate still moving when Sf opened, so
+  NMOS cascode's gate-source capacitance fed a vdd-dependent current into x (-208 nA at tt);
+  at W 4 the moves were -11 / -9 / -27 nA. (4) That, with the vbr sink and the vbp sink (J,
+  vref_f and vbnc) cascoded from vbnci, which had moved 2.8 % and 1.5 % over the range:
+  +12 / +22 / -3 nA. This is built.
+- **Not done.** Io's +49 / +87 / +37 nA remains, partly cancelled by the core's part. Its
+  cascodes (XMIC, XIOC at L 0.5) could be longer, but the two parts are now of opposite sign
+  and similar size, and taking one alone would make the move larger.
+
+## Regulated cascode
+
+Benches at tt unless named, `signoff sim signoff/s2i_sh.toml BENCH --corner C --samples 0` on
+scratch copies of the project, in the order tried.
+
+- **Boost current through the clamp in phase 1.** With the boost transistor on the gate in both
+  phases, its current followed x in phase 1 (x swings about 55 mV with the signal in phase 1a)
+  and flowed through the clamp into vbnc, so the gate moved with x and came back into x through
+  the cascode's channel: a Miller load on x that slowed the coarse and fine loops. The first
+  sample after a step kept 0.40 % of it (step), settle read 0.116 % (limit 0.1 %), and the
+  held output's gain rose 1.8 % (steady samples at 25 and 75 uA, code 16; it was -1.3 % before).
+  Fix: in phase 1 the boost current goes to vdd through XND at the same drain level, and XNS
+  passes it to the gate in phase 2 (a cascode there). Step 0.17 %, settle 0.074 %.
+- **The cascode's own channel on x.** In phase 1 So is open and the cascode is on, so all of its
+  channel (W 80, L 0.5: 0.34 pF) hangs on x. The fine loop settled with a time constant near
+  2 ns and was still moving when Sf opened. A unit of L 0.25 at the same W/L (the replica's
+  unit too): step 0.009 / 0.039 / 0.004 %, settle 0.009 / 0.067 % at tt / slow_cold. The
+  regulation makes up the output resistance that the short channel loses.
+- **Phase margin.** The short cascode left little capacitance on the regulated gate, and the
+  loop crossed over at 290 MHz with 48 degrees (casc_stab, scratch copy of the deck). 0.15 pF of
+  MOS capacitance on the gate (XNCC): 82 / 84 / 83 degrees, crossover 68 / 77 / 59 MHz.
+- **Supply current.** With vref_f at 40 uA and vbnc at 80 uA (the step residue's fixes before the
+  regulation) the sine bench read 489.5 uA at tt against 500 uA. With the regulation in place
+  both halve: 427.8 uA, first sample after a step 0.037 / 0.032 / 0.063 %, settle 0.015 / 0.061 /
+  0.015 %.
+- **A smaller boost transistor.** W 1.2, L 0.75 (the same W/L, a sixteenth of the gate on x):
+  the step's first sample 0.147 % against 0.172 %, but the gain error +1.46 % against +1.02 %
+  (steady samples, schematic core), since x in phase 2 then sits 7 mV above x in phase 1b and
+  the memories' conductance scales with their current. The fine-memory unit stays.
+- **Operating point.** casc_stab's phase-2 operating point with the boost current steered took
+  minutes of gmin stepping at each held level; a start near the loop's level (a nodeset on the
+  gate and the boost drain) brought it to seconds.
+
+## Supply bench
+
+- **Bias chains slow after a supply move.** A 0.18 V ramp in 200 ns kicked the held output by
+  -380 nA, and it came back within 2 nA only 31 cycles after the ramp, with a time constant near
+  200 ns (scratch copy of the supply deck at tt, 2.8 us at 1.62 V, one reading a cycle): the
+  bias chains' gate lines are tens of pF. The deck reads each end after 1.2 us, as the mean of
+  four cycles against the next four (single readings scatter by about 1.5 nA at reltol 1e-3).
+- **Clocks that follow the rail.** Bench clocks built as behavioural sources (the rail's voltage
+  times a unit pulse) slowed every transient about fifteen times: 25 ns of the step deck took
+  97 s against 6.7 s with plain pulse sources (scratch copies at tt). Only the supply deck needs
+  the clocks to follow the rail, and there the plain bench clocks pass through kit buffers on the
+  moving rail, as a chip's clock buffers would.
