@@ -449,20 +449,22 @@ corners. Moves are from 1.62 to 1.98 V at tt / slow_cold / fast_hot.
 - **Sf's charge.** The channel and overlap charge of Sf follow the driver's high level, vdd.
   A half-size dummy on gf in antiphase (XSFD, its line one inverter after Sf's) took Sf's step on
   Mf from about 1.6 uA to 0.13 uA and the move to -115 / -214 / -110 nA, now led by x in phase 2.
-  A half-size dummy on Sc as well made it worse once x was regulated (-36 / -31 / -52 nA against
-  -11 / -9 / -27 nA without it): the fine step takes the coarse error whatever its size, and Sc's
-  charge only moves Mf's level in phase 1b. Sc has none.
-- **x in phase 2.** The NMOS cascode's gate is regulated in phase 2 (s2i_out, XNB): attempts in
-  order. (1) One boost transistor fed by two J units from vbp, uncascoded: x in phase 2 still
-  moved 5.9 mV, the J units near triode at 0.35 V. (2) A five-transistor amplifier against
-  vref_f with a PMOS mirror load: the output-side load near triode at 1.62 V left x 6.6 mV low,
-  and the slow mirror pole made x ring into the phase (held output -208 nA at tt). (3) One boost
-  transistor, a fine-memory unit, fed from a 10 uA PMOS line of its own (W 40, L 2): the clamp
-  that holds the gate at vbnc in phase 1 at W 0.42 left the gate still moving when Sf opened, so
-  NMOS cascode's gate-source capacitance fed a vdd-dependent current into x (-208 nA at tt);
-  at W 4 the moves were -11 / -9 / -27 nA. (4) That, with the vbr sink and the vbp sink (J,
-  vref_f and vbnc) cascoded from vbnci, which had moved 2.8 % and 1.5 % over the range:
-  +12 / +22 / -3 nA. This is built.
+  A half-size dummy on Sc as well made it worse once x was regulated (below): the fine step takes
+  the coarse error whatever its size, and Sc's charge only moves Mf's level in phase 1b. Sc has
+  none.
+- **x in phase 2.** The NMOS cascode's gate is regulated in phase 2 (s2i_out, XNB), with Sf's
+  dummy in place. Attempts in order, moves at tt: (1) one boost transistor fed by two J units
+  from vbp, uncascoded: -63 nA, x in phase 2 still moving 5.9 mV with the J units near triode at
+  0.35 V; (2) a five-transistor amplifier against vref_f with a PMOS mirror load: -120 nA, x
+  6.6 mV low at 1.62 V with the output-side load near triode, and the slow mirror pole made x
+  ring into the phase; (3) one boost transistor, a fine-memory unit at 10 uA, fed from a PMOS
+  line of its own: -419 nA with that source at W 8, L 8 (strong inversion, near triode at
+  1.62 V), -208 nA at W 40, L 2, where the clamp that holds the gate at vbnc in phase 1 (W 0.42)
+  still let the gate move when Sf opened, so the cascode's gate-source capacitance fed a
+  vdd-dependent current into x; with the clamp at W 4, -36 / -31 / -52 nA with a dummy on Sc too
+  and -11 / -9 / -27 nA without; (4) that, with the vbr sink and the vbp sink (J, vref_f and
+  vbnc) cascoded from vbnci, which had moved 2.8 % and 1.5 % over the range: +12 / +22 / -3 nA.
+  This is built.
 - **Not done.** Io's +49 / +87 / +37 nA remains, partly cancelled by the core's part. Its
   cascodes (XMIC, XIOC at L 0.5) could be longer, but the two parts are now of opposite sign
   and similar size, and taking one alone would make the move larger.
