@@ -3,7 +3,7 @@ s2i_sh casc_stab: loop gain of the regulated NMOS cascode in phase 2
 .include next_cell.spice
 
 * The cascode's regulation (XNB, XNP in s2i_out) closes a loop through the cascode's source, x,
-* in phase 2; in phase 1 XNK holds the gate at vbnc and there is no loop. The loop is read in
+* in phase 2; in phase 1 the loop is open. The loop is read in
 * static phases, as the noise bench does: the memory gates are sampled in phase 1a and 1b and
 * then held through 1 GH inductors from bench sources (a short for the operating point, an open
 * above 1 kHz), and phase 2 is solved with the next cell in its phase 1b. Held samples of 25,

@@ -7,16 +7,17 @@ s2i_sh supply: the power-up trim held while the supply moves over 1.62-1.98 V
 * The search trims at the corner's own supply, as whole does. After cal_done both rails (this
 * cell's and the next cell's, one rail) move to 1.62 V and then to 1.98 V with the code held, and
 * the held midscale output is read at each end.
-* Each move is a 200 ns ramp. The bias chains take about 1.2 us to recover from it (a scratch
-* copy at tt held 1.62 V for 2.8 us: the output came within 2 nA of its final value 31 cycles
-* after the ramp, recovering with a time constant near 200 ns), so each end is read after 1.2 us,
-* as the mean of four cycles, and again over the next four; the deck fails if the two means
-* differ by more than 4 nA (settle_na is the larger difference). Single readings scatter by
-* about 1.5 nA at these simulator settings.
+* Each move is a 0.5 us ramp. The bias chains take microseconds to recover from it: the ibias
+* pin's source has 100 fF to vdd, and the pin's node, 20 pF of precision gates on a 60 uS diode,
+* recovers with a time constant near 330 ns at tt and longer at fast_hot (a 200 ns ramp left the
+* output moving 6 nA between readings 1.2 us later at fast_hot, CI run of commit b2f1481). So
+* each end is read from 2.0 us after its ramp, as the mean of four cycles, and again over the
+* next four; the deck fails if the two means differ by more than 4 nA (settle_na is the larger
+* difference). Single readings scatter by about 1.5 nA at these simulator settings.
 * Figures:
 *   err_trim_na    held midscale error at the trim's own supply (cycle 49)
-*   err_162_na     the same at 1.62 V, code held (cycles 86-89)
-*   err_198_na     the same at 1.98 V, code held (cycles 126-129)
+*   err_162_na     the same at 1.62 V, code held (cycles 116-119)
+*   err_198_na     the same at 1.98 V, code held (cycles 186-189)
 *   range_na       the larger magnitude of err_162_na and err_198_na
 *   move_na        err_198_na - err_162_na: the supply dependence at a fixed code (move_abs_na,
 *                  its magnitude)
@@ -26,7 +27,7 @@ s2i_sh supply: the power-up trim held while the supply moves over 1.62-1.98 V
 
 * SUPPLIES
 * 0.5 ohm in series, as every deck; the move starts 150 ns after cal_done (1850 ns)
-vsup vdd_s 0 pwl(0 {vdd} 2000n {vdd} 2200n 1.62 3600n 1.62 3800n 1.98)
+vsup vdd_s 0 pwl(0 {vdd} 2000n {vdd} 2500n 1.62 4800n 1.62 5300n 1.98)
 rsup vdd_s vdd 0.5
 rgnd vss 0 0.05
 rsupl vdd_s vddl 0.5
@@ -63,7 +64,7 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 
 * as whole: default reltol, KLU, a 0.5 ns step ceiling
 .option reltol=1e-3 klu
-.tran 0.2n 5200n 0 0.5n
+.tran 0.2n 7600n 0 0.5n
 
 .include bias_hint.spice
 
@@ -89,7 +90,7 @@ if i_trim > 1e29
 end
 let rd = vector(4)
 let rk = 0
-foreach k 82 86 122 126
+foreach k 112 116 182 186
   let ra = 0
   let n = 0
   while n < 4
@@ -109,14 +110,14 @@ end
 foreach m nc_lo nc_hi io_lo io_hi ib_lo ib_hi in_lo in_hi
   let $m = 1e30
 end
-meas tran nc_lo avg inc from=3594.5n to=3598.5n
-meas tran nc_hi avg inc from=5194.5n to=5198.5n
-meas tran io_lo avg iio from=3594.5n to=3598.5n
-meas tran io_hi avg iio from=5194.5n to=5198.5n
-meas tran ib_lo avg i(vmbias) from=3594.5n to=3598.5n
-meas tran ib_hi avg i(vmbias) from=5194.5n to=5198.5n
-meas tran in_lo avg i(vmin) from=3594.5n to=3598.5n
-meas tran in_hi avg i(vmin) from=5194.5n to=5198.5n
+meas tran nc_lo avg inc from=4794.5n to=4798.5n
+meas tran nc_hi avg inc from=7594.5n to=7598.5n
+meas tran io_lo avg iio from=4794.5n to=4798.5n
+meas tran io_hi avg iio from=7594.5n to=7598.5n
+meas tran ib_lo avg i(vmbias) from=4794.5n to=4798.5n
+meas tran ib_hi avg i(vmbias) from=7594.5n to=7598.5n
+meas tran in_lo avg i(vmin) from=4794.5n to=4798.5n
+meas tran in_hi avg i(vmin) from=7594.5n to=7598.5n
 foreach m nc_lo nc_hi io_lo io_hi ib_lo ib_hi in_lo in_hi
   if $m > 1e29
     set fail = 1

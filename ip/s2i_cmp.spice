@@ -4,7 +4,7 @@
 
 * GATING
 * az zeroes the gain chain and rs shorts the TIA from p2's fall to p2's rise, each delayed
-* by one RC (3.8 ns at fast_hot to 7.1 ns at slow_cold), so the output stage and iref join c
+* by one RC (about 7 ns at fast_hot to 12.6 ns at slow_cold), so the output stage and iref join c
 * and settle while the chain is held at zero. The latch decides at p2's fall, before they
 * close again. az opens one gate before rs, so the chain sees the rs charge as a transient
 * that the TIA clears.
@@ -13,7 +13,7 @@ XD0 p2 vss vss vdd vdd p2d0 sky130_fd_sc_hd__dlygate4sd3_1 ; iref joins c after 
 XASON p2d0 cal_en vss vss vdd vdd s_on sky130_fd_sc_hd__and2_1 ; c-side switches: phase 2 of calibration
 XNSOF p2d0 cal_en vss vss vdd vdd s_off sky130_fd_sc_hd__nand2_1 ; dump-side switches: the complement of s_on
 XRD p2 p2r vss sky130_fd_pr__res_high_po w=0.35 l=108 ; 100 kOhm, the one delay element
-XCD2 p2r vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF: RC 7 ns, 4.7 ns to the buffer's threshold at tt
+XCD2 p2r vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF: RC 12 ns, about 8 ns to the buffer's threshold at tt, so the output's settling current at the start of p2 has passed when az and rs open (72 fF: threshold -22 / -60 nA at tt / fast_hot)
 XBD2 p2r vss vss vdd vdd p2d sky130_fd_sc_hd__buf_1 ; squares the RC edge
 XAAZ p2d cal_en vss vss vdd vdd az sky130_fd_sc_hd__and2b_1 ; az: calibration, outside p2 delayed
 XNAZ az vss vss vdd vdd az_n sky130_fd_sc_hd__inv_1 ; drives the az dummies
