@@ -16,6 +16,7 @@ XIOC y vbpci im vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.
 * 40 mV away, and the settling current that reached the comparator in calibration moved its
 * threshold by -111 / -199 nA at tt / fast_hot.
 XNC nd gnc x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5 ; short: in phase 1 its channel loads x, and at L 0.5 it slowed the fine loop (next sample 0.17 % of a step at tt)
+XSO y s_o nd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; drain side, keeps its drop off x
 XNB nb x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; Mf unit at 10 uA
 XNS nb s_o gnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 2; a cascode on XNB, gate at vdd
 XND vdd s_i nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 1: XNB's current to vdd at the same drain level
