@@ -498,6 +498,21 @@ scratch copies of the project, in the order tried.
   the step's first sample 0.147 % against 0.172 %, but the gain error +1.46 % against +1.02 %
   (steady samples, schematic core), since x in phase 2 then sits 7 mV above x in phase 1b and
   the memories' conductance scales with their current. The fine-memory unit stays.
+- **The comparator's threshold.** With the gate held at vbnc in phase 1, each phase 2 began up to
+  40 mV from the loop's level, and the output's settling current into C (about 2 uA decaying over
+  6 ns) passed through the TIA's reset switch while az and rs opened. The comparator's effective
+  threshold moved to -111 / -9 / -199 nA at tt / slow_cold / fast_hot (cmp_threshold; +5 nA at tt
+  before the regulation), and the trim landed one code low: trimmed error 161 nA at tt and 207 nA
+  at ss, 1.62 V, 85 C in the CI run of commit b2f1481 (row dc_error_trimmed_slow_hot failed).
+  Attempts at tt / fast_hot: no capacitor on the gate, -23 / +78 nA (48 degrees); half of it,
+  -36 / -134 nA; the clamp at W 2 too, -32 / -133 nA. Fix: in phase 1 the gate floats at its
+  phase-2 level (XNP's current goes to vbnc through XNK, XNB's to vdd through XND), so with the
+  input parked at midscale each phase 2 starts where the last one ended: -22 / -60 nA, +7 nA at
+  slow_cold. Twice the boost current made fast_hot worse (-75 nA), and so did twice the gate
+  capacitance with it (-92 nA); a cascode unit of half the width left it at -61 nA. What is left
+  at fast_hot is the kick of So's closing on the gate. The comparator's az and rs now open one
+  longer RC into phase 2 (XCD2 128 fF instead of 72 fF): -11 / -50 nA, +7 nA at slow_cold and
+  -13 nA at ss, 1.62 V, 85 C (cmp_threshold on scratch copies).
 - **Operating point.** casc_stab's phase-2 operating point with the boost current steered took
   minutes of gmin stepping at each held level; a start near the loop's level (a nodeset on the
   gate and the boost drain) brought it to seconds.
