@@ -82,9 +82,8 @@ XDGO vss gbo vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.5
 XDPO vdd vbpo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.2 pF decoupling
 
 * VBNC REPLICA
-* The level that XNK holds the cascode's gate at in phase 1, near its level in phase 2. x's swing
-* kicks it through the cascode's channel in phase 1, and its recovery flows back into x while the
-* memories sample; the short cascode unit (L 0.25) keeps that channel small.
+* A replica of the cascode at midscale, near the level of its gate in phase 2: in phase 1 the
+* regulation's 10 uA comes here through XNK (s2i_out), so that XNP's drain keeps its level.
 XPN vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8 ; 40 uA: four Mf units at midscale
 XNC vbnc vbnc nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 ; NMOS cascode unit
 XNF nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=4 mult=4 ; Mf unit
