@@ -23,7 +23,7 @@ XND vdd s_i nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XNP np vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 10 uA, moderate inversion: saturated at 0.24 V, slow_cold 1.62 V
 XPS np s_i gnc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 2: 20 mV at 10 uA
 XNK np s_o vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; phase 1: XNP's current to vbnc, near gnc's level
-XNCC vss gnc vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.15 pF: loop crossover near 70 MHz, below x's pole (without: 290 MHz, 48 deg at tt)
+XNCC vss gnc vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.075 pF: 76 deg at tt (none: 48 deg; 0.15 pF: 83 deg, but settle 0.110 % at slow_cold)
 
 * PMOS CASCODE
 XPC o vbpo y vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; weak inversion, low Y at slow_cold
