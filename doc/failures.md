@@ -529,3 +529,24 @@ scratch copies of the project, in the order tried.
   97 s against 6.7 s with plain pulse sources (scratch copies at tt). Only the supply deck needs
   the clocks to follow the rail, and there the plain bench clocks pass through kit buffers on the
   moving rail, as a chip's clock buffers would.
+
+## Gain error
+
+The held output's slope, from steady samples at 25 and 75 uA with code 16 in reset (scratch
+copies of the whole deck with the schematic core, tt), and from whole's 25 and 75 uA samples after
+the trim (row gain_error_pct, CI runs).
+
+- **Before.** -1.3 % on steady samples; the model's fit read 1.5 / 2.2 / 1.4 % at tt / slow_cold /
+  fast_hot (design review R22). Its largest part was x in phase 2 following the held current
+  through the cascode's Vgs (45 mV between 25 and 75 uA) against the memories' conductance.
+- **x held in phase 2 (the regulated cascode).** x in phase 2 then moves less than 1 mV over the
+  range, and the gain error changed sign: +1.8 % with the boost current in the clamp in phase 1,
+  +1.0 % with it steered to vdd. Two parts were left: the fine loop still settling when Sf opens
+  (Mc + Mf less J and the input, read just before Sf opens, went from -0.42 uA at 25 uA to +0.25 uA
+  at 75 uA), and x in phase 2 sitting a few mV from x at Sf's opening while the memories'
+  conductance grows with their current.
+- **A boost transistor a sixteenth of the size** put x in phase 2 7 mV higher: +1.46 %. The fine
+  unit stays, since its level tracks Mf's over the corners.
+- **The short cascode unit** (L 0.25), which cut the fine loop's load in phase 1, brought whole's
+  figure to -0.33 / -0.94 / -0.16 % at tt / slow_cold / fast_hot (the CI run of commit 66b2265,
+  stopped after whole; the first version with the gate floating in phase 1).
