@@ -465,9 +465,12 @@ corners. Moves are from 1.62 to 1.98 V at tt / slow_cold / fast_hot.
   and -11 / -9 / -27 nA without; (4) that, with the vbr sink and the vbp sink (J, vref_f and
   vbnc) cascoded from vbnci, which had moved 2.8 % and 1.5 % over the range: +12 / +22 / -3 nA.
   This is built.
-- **Not done.** Io's +49 / +87 / +37 nA remains, partly cancelled by the core's part. Its
-  cascodes (XMIC, XIOC at L 0.5) could be longer, but the two parts are now of opposite sign
-  and similar size, and taking one alone would make the move larger.
+- **After the cascode work.** With the later changes (the short cascode unit, the gate floating in
+  phase 1) the core's part no longer cancels Io's: +99 / +30 nA at tt / slow_cold at code 16 (Io
+  +57 / +96 nA, the core +40 / -62 nA; scratch copies at commit ae3543f). Two more attempts on Io:
+  vbnci raised (its diode at W 0.42) put the sinks' cascodes near triode, +155 / +95 nA; every
+  cascode on vbnci and Io's cascodes at twice the length (same density), +89 / +1 nA. Neither is
+  built: the move stays above the 25 nA goal at tt (signoff/pending: supply_move).
 
 ## Regulated cascode
 
