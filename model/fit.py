@@ -165,19 +165,29 @@ def static_error(params, current):
 def fit_dc(readings, levels=DC_LEVELS):
     """e0..e3, k_prev, k_next from {cycle: held} readings of benches/model_dc.sp.
 
-    e0..e3: a cubic least-squares fit of the held error on the steady samples (inputs unchanged
-    for three cycles or more, and not moving in their hold). k_prev: least squares of each first
+    e0..e3: a cubic least-squares fit of the held error, one point a level: the median of the
+    level's third cycle and its steady samples (inputs unchanged for three cycles or more, and not
+    moving in their hold). k_prev: least squares of each first
     sample after a step, less the cubic, against (i[n-1] - i[n]); k_next likewise of each sample
     whose input moves in its hold, against (i[n+1] - i[n]). Returns (parameters, extras, rms
     residual of the cubic); extras holds the share of a step left after one and two cycles (the
     tail the model leaves out) and each step's own k_prev and k_next."""
     i = np.asarray(levels, dtype=float)
     roles = dc_roles(levels)
-    steady = roles["steady"]
-    u = np.array([(i[n] - I_MID) / SPAN for n in steady])
+    # one point a level: the median of its third and later cycles, so that one cycle's solver
+    # scatter (up to 8 nA at reltol 1e-4) or a step's last trace does not bend the cubic
+    groups = {}
+    for n in sorted(roles["tail2"] + roles["steady"]):
+        start = n
+        while start > 0 and i[start - 1] == i[n]:
+            start -= 1
+        groups.setdefault(start, []).append(n)
+    groups = {start: cycles for start, cycles in groups.items() if len(cycles) >= 3}
+    u = np.array([(i[cycles[0]] - I_MID) / SPAN for cycles in groups.values()])
     if len(set(np.round(u, 9))) < 5:
         raise FitError("fewer than five steady input levels")
-    error = np.array([readings[n] - (2 * I_MID - i[n]) for n in steady])
+    error = np.array([np.median([readings[n] - (2 * I_MID - i[n]) for n in cycles])
+                      for cycles in groups.values()])
     rows = np.column_stack([np.ones_like(u), u, u ** 2, u ** 3])
     weights, _, _, _ = np.linalg.lstsq(rows, error, rcond=None)
     residual = error - rows @ weights

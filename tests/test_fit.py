@@ -53,6 +53,23 @@ def test_known_cubic_and_step_residues_come_back():
     assert rms < 1e-15
 
 
+def test_one_scattered_cycle_a_level_does_not_bend_the_cubic():
+    # the solver's scatter lands on one of the three cycles of a level, the first or the last
+    # steady one; the median takes the other two
+    roles = fit.dc_roles()
+    for pick in (0, -1):
+        readings = synthetic_dc(KNOWN)
+        steady = roles["steady"]
+        levels = {}
+        for n in steady:
+            levels.setdefault(fit.DC_LEVELS[n], []).append(n)
+        for sign, cycles in zip((1, -1) * 10, levels.values()):
+            readings[cycles[pick]] += sign * 8e-9
+        params, _, _ = fit.fit_dc(readings)
+        for name in ("e0", "e1", "e2", "e3"):
+            assert params[name] == pytest.approx(KNOWN[name], rel=1e-6, abs=1e-15), name
+
+
 def test_cubic_comes_back_beside_a_tail():
     params, extras, _ = fit.fit_dc(synthetic_dc(KNOWN, tail1=4.5e-4, tail2=1e-4))
     for name in ("e0", "e1", "e2", "e3", "k_prev", "k_next"):

@@ -68,8 +68,11 @@ cal_cycles_worst).
 
 The parameters are fitted as follows:
 
-- e0..e3: a cubic fit of the held error on the steady samples (the fourth and fifth cycle of each
-  level: input unchanged for three cycles, not moving in the hold).
+- e0..e3: a cubic fit of the held error, one point a level: the median of the level's third,
+  fourth and fifth cycles (the last two steady: input unchanged for three cycles, not moving in
+  the hold). With the step's residue under 1e-4 after one cycle, the median sets aside one
+  cycle's solver scatter, which reached 7.5 nA at 75 uA at tt (CI run of commit 5ef541d) and
+  bent e2 and e3 enough to move the model's THD by 3.4 dB.
 - k_prev, k_next: least squares, against the cubic, of the first sample after each of nine steps
   against (i[n-1] - i[n]), and of each sample whose input steps 24 ns into its cycle against
   (i[n+1] - i[n]).
