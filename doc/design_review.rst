@@ -25,6 +25,8 @@ Runs named here:
   untrimmed error read in cycle 6 and the drift bench.
 - **CI 9a15954 on two cores**: `.ci/run` on a clean clone of commit 9a15954 under `taskset -c 0,1`
   (`signoff run -j 2`).
+- **CI 33c76e6**: `.ci/run` on a clean clone of commit 33c76e6, with the regulated cascode, Sf's
+  dummy and the supply, step and cascode-stability benches.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +242,8 @@ The build of commit 80dff33 was read whole (netlists, decks, search, layout scri
 and four scratch decks were run on a clean clone of it at the three corners: full-scale steps,
 out-of-range inputs, reset during calibration, and a supply move after the trim (R19 to R23).
 Revision 2 of the plan, which answers them, was then read against the specification and the
-landed IP (R24 to R28). The fixes and tests below are planned, and every row stays open until its
-work lands.
+landed IP (R24 to R28). R20, R23, R24 and R27 are for the recalibration and drawing work that
+follows, and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -262,14 +264,18 @@ work lands.
        dependence is far from linear. By hand, the channel and overlap charge of Sf on gf, which
        scale with the clock's high level (vdd), come near the tt slope
      - blocking
-     - half-size dummy switches in antiphase on Mf's and Mc's gates (gf, gc) cancel the charge
-       that follows vdd, and the NMOS cascode at Y is regulated so that x in phase 2 does not
-       follow Y; the memory switches stay plain NMOS
+     - a half-size dummy switch in antiphase on gf cancels Sf's charge that follows vdd (Sc needs
+       none, since the fine step takes the coarse error); the NMOS cascode at Y is regulated
+       (s2i_out, XNB), so that x in phase 2 follows neither the held current nor Y; the sinks of
+       vbp and of the regulation's current are cascoded; the memory switches stay plain NMOS
+       (doc/failures.md, Held output over the supply range)
      - bench supply: trims at the corner's own supply, moves both rails to 1.62 V and 1.98 V
        with the code held, and reads the held midscale error (project row
-       dc_error_supply_range, at most 200 nA, every corner) and the move at a fixed code (goal
-       25 nA)
-     - open
+       dc_error_supply_range, at most 200 nA, every corner) and the move at a fixed code (stretch
+       row supply_move, goal 25 nA)
+     - closed: 144.7 / 131.1 / 133.0 nA at tt / slow_cold / fast_hot (CI 33c76e6); the move at a
+       fixed code, 72.5 / 19.7 / 75.5 nA, misses its 25 nA goal, mostly Io's own supply
+       dependence (signoff/pending: supply_move)
    * - R20
      - the recalibration rule does not keep the error within 200 nA. A part trimmed at tt to
        -110 nA (inside the half-LSB rounding), then given 49 mV of supply sag and 14 K of
@@ -294,7 +300,10 @@ work lands.
      - bench step: samples n+1 to n+4 after a 50 uA step in both directions, clocks running,
        against the steady sample (project row step_residue, at most 0.1 % of the step in the
        first sample, every corner)
-     - open
+     - closed: 0.023 / 0.031 / 0.050 %, the second sample 0.001 / 0.003 / 0.007 % (CI 33c76e6);
+       the carriers were vref_f, vbnc and the NMOS cascode's channel on x in phase 1, and Sc's
+       width at slow_cold (doc/failures.md, Step residue and Regulated cascode); the fault
+       cascode_long_unit puts the old cascode unit back and fails the row
    * - R22
      - the gain error is large for an S2I cell. The fit's e1 is 1.5 / 2.2 / 1.4 % (385 / 550 /
        350 nA at 25 uA from midscale, model bench, CI 61956e2), most of the function row's
@@ -305,7 +314,8 @@ work lands.
        cascodes at Y) and reduce what is cheap
      - whole prints gain_error_pct from its 25 and 75 uA samples (stretch row gain_error_pct,
        goal 0.5 %)
-     - open
+     - open: -0.35 / -0.94 / -0.18 % (CI 33c76e6), the goal missed at slow_cold; the attempts
+       are in doc/failures.md (Gain error) and signoff/pending (gain_error_pct)
    * - R23
      - the IP cannot be placed. One block of six is drawn, and Io's 19 units and their 8-unit
        diode sit in two blocks, so they cannot share a centroid against gradients
@@ -335,10 +345,10 @@ work lands.
        loss in Sf took the next sample from 0.020 % to 0.105 % when its width fell from 2 to
        1.5 um (R16)
      - major
-     - the dummy switches of R19 leave the drivers' high level at vdd, so Sc's overdrive at that
-       corner stays at least today's
+     - the dummy of R19 leaves the drivers' high level at vdd, so Sc's overdrive at that corner is
+       as before; Sc and Sr are now 2 um wide, so the coarse loop is faster there
      - settle and whole at slow_cold
-     - open
+     - closed: settling 0.098 % and the trimmed error 124.2 nA at slow_cold (CI 33c76e6)
    * - R26
      - decoupling alone cannot bring the step residue to 0.1 %. At slow_cold the residue is
        0.92 %, falling 5 times a cycle (time constant about 25 ns). m times the line's
@@ -349,7 +359,8 @@ work lands.
      - remove the coupling, or lower the node's impedance with current (2.4 to 5.7 times its
        branch current by hand); supply_current (105 uA spare) and bias_startup rerun
      - with R21 (bench step, row step_residue); supply_current and bias_startup
-     - open
+     - closed: no line was decoupled further (vref_f lost its capacitor); supply current 428.2 uA
+       at tt, start-up 8.53 / 7.82 / 7.75 us (CI 33c76e6)
    * - R27
      - extracting every block breaks CI's time, and layout does not move the Monte Carlo.
        Separate units (361 transistors against 109 merged) took CI to 39 minutes on eight cores
@@ -373,7 +384,9 @@ work lands.
        resistance needed (about 71 Mohm or more for ibias) and how closely ibias must track iref
        after the trim
      - bench supply (row dc_error_supply_range); the datasheet's pin table
-     - open
+     - closed: every deck's ibias source has its shunt to vdd, and the datasheet asks for at least
+       500 Mohm and for ibias to hold within 2.6 nA of its value at the trim; the supply bench
+       reads 0.7 nA of ibias move over the range (CI 33c76e6)
 
 Lesser points of the same reading:
 
