@@ -10,7 +10,7 @@ are schematics with estimated wire loads; the search is synthesisable SystemVeri
 kit's stock OpenROAD flow.
 
 Every figure below names its run. Unless a line says otherwise, it is from the CI run of commit
-61956e2 (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
+33c76e6 (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
 signoff/s2i_sh.toml), simulated with the extracted core at three corners: tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C).
 The run wrote its reports under build/signoff/NAME/ for each configuration. The core is cleared
@@ -36,14 +36,16 @@ In phase 1 the input and the 50 uA source J meet at X: the coarse memory Mc samp
 (p1b), so the signal-dependent switch charge is squeezed and what is left is almost all DC. In
 phase 2 the held current leaves through the output stage: Io (95 uA) plus the trim DAC less the
 memory's current, to the next cell, or during calibration to the comparator node C, where it
-meets the reference drawn at iref. The search s2i_cal (rtl/s2i_cal.sv) reads the comparator once
+meets the reference drawn at iref. In phase 2 a regulation loop on the NMOS cascode's gate holds X
+at the level the fine memory's gate had when Sf opened, so that X follows neither the held current
+nor Y, and with it neither the supply nor the temperature. The search s2i_cal (rtl/s2i_cal.sv) reads the comparator once
 a cycle and sets the trim code.
 
 | block | file | what it holds |
 |---|---|---|
 | s2i_sh | ip/s2i_sh.spice | top level, instances only |
 | s2i_core | ip/s2i_core.spice, layout/s2i_core.py | J, Mc, Mf, Sc, Sf, Sr, Sin, Sdmp, in-dump; the drawn block |
-| s2i_out | ip/s2i_out.spice | Io, NMOS and PMOS cascodes, So, output steering, out-dump |
+| s2i_out | ip/s2i_out.spice | Io, the NMOS cascode with its regulation (x held in phase 2), the PMOS cascode, So, output steering, out-dump |
 | s2i_dac | ip/s2i_dac.spice | 5-bit binary-weighted PMOS trim DAC, 31 repeated units (typed out by ip/gen_dac.py) |
 | s2i_cmp | ip/s2i_cmp.spice | transimpedance comparator (NMOS input at the next cell's level, current-source loads), auto-zeroed gain chain, latch, iref common gate on its own replica, iref dump, half LSB |
 | s2i_bias | ip/s2i_bias.spice | every bias mirrored from ibias: Io's precision chain in strong inversion with its start-up devices, and a moderate-inversion line for vbpo and the other plain sinks |
@@ -58,7 +60,7 @@ a cycle and sets the trim code.
 | iin | current in | 25-75 uA into the pin |
 | iout | current out | 100 uA - iin, out of the pin into the next cell, in phase 2 |
 | iref | current | 50 uA drawn out of the pin by the user, all the time; the pin sits at 0.38-0.49 V in calibration and 0.64-1.16 V otherwise |
-| ibias | current in | 10 uA into the pin |
+| ibias | current in | 10 uA pushed into the pin from vdd by a source of at least 500 Mohm (a cascoded PMOS mirror), held within 2.6 nA of its value at the trim (below) |
 | p1, p1a, p1b, p2 | clock in | phases, 40 ns period |
 | cal_en, trim4..trim0 | in | from s2i_cal: calibration in progress, trim code |
 | cmp | out | to s2i_cal: 1 when the output is above the reference |
@@ -171,6 +173,38 @@ with gc's strap above it and gf's below. Sc and Sr sit on the left, Sf on the ri
 switches with the five-unit in-dump at the bottom behind a vss shield. Extraction gives x 17.6 fF
 of wiring (1.65 fF of it to gc, 1.42 fF to gf) and the core 163 fF of wiring in all. How the
 layout got there is in doc/failures.md (Drawn core).
+
+## Held error over the supply range
+
+The supply bench runs the power-up search at the corner's own supply, then moves both rails (this
+cell's and the next cell's) to 1.62 V and to 1.98 V with the code held, each in 0.5 us, and reads
+the held midscale error 2 us after each move (bench supply).
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| at the trim's own supply | +89.1 nA | +111.3 nA | -60.4 nA |
+| at 1.62 V | +72.2 nA | +111.4 nA | -133.0 nA |
+| at 1.98 V | +144.7 nA | +131.1 nA | -57.5 nA |
+| row dc_error_supply_range (at most 200 nA) | 144.7 nA | 131.1 nA | 133.0 nA |
+| move from 1.62 to 1.98 V at the code found (goal 25 nA) | +72.5 nA | +19.7 nA | +75.5 nA |
+| of it: Io | +57.6 nA | +96.7 nA | +44.5 nA |
+| of it: the core (current through the NMOS cascode) | +8.9 nA | -72.6 nA | +20.0 nA |
+| of it: the DAC and the steering | +6.1 nA | -4.4 nA | +11.0 nA |
+| ibias's move with its 500 Mohm shunt to vdd | 0.73 nA | 0.72 nA | 0.74 nA |
+
+Before this revision the held output moved by +436 / +436 / +379 nA over the range at code 16,
+most of it Sf's charge on Mf's gate, which follows the driver's high level (doc/failures.md, Held
+output over the supply range). Sf's half-size dummy and the regulated cascode took that away; Io's
+own supply dependence is what remains, and the 25 nA goal is missed (signoff/pending:
+supply_move).
+
+The output is Io plus the DAC less the held current, and Io is 9.5 ibias: the held output moves
+by 9.5 times any change of ibias after the trim. For the 25 nA that the budget leaves to supply
+moves, ibias must hold within 2.6 nA (260 ppm) of its value at the trim, over supply and
+temperature, relative to iref. A source pushing ibias into the pin from vdd therefore needs at
+least 500 Mohm of output resistance (0.7 nA over 1.62-1.98 V, as the benches model it); a simple
+20 Mohm mirror would move the output by 178 nA. iref itself is the reference: the output follows
+it one for one.
 
 ## Untrimmed error in two parts
 
