@@ -203,8 +203,9 @@ by 9.5 times any change of ibias after the trim. For the 25 nA that the budget l
 moves, ibias must hold within 2.6 nA (260 ppm) of its value at the trim, over supply and
 temperature, relative to iref. A source pushing ibias into the pin from vdd therefore needs at
 least 500 Mohm of output resistance (0.7 nA over 1.62-1.98 V, as the benches model it); a simple
-20 Mohm mirror would move the output by 178 nA. iref itself is the reference: the output follows
-it one for one.
+20 Mohm mirror would move the output by 178 nA. After the trim the output no longer depends on
+iref, so a converter that takes iref as its reference needs ibias to track iref within those
+260 ppm.
 
 ## Untrimmed error in two parts
 
