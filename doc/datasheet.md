@@ -84,13 +84,17 @@ single-shot bit trials, then 32 up/down tracking trials whose mean is the final 
 then rises and the code holds until the next reset. During calibration iout carries no sample.
 
 Recalibration: the trim cancels the error at the supply and temperature where it is made, and
-the code then holds while the error moves (rows trim_drift_supply and trim_drift_temp, bench drift
-with the code held, local slopes at the three corners: up to 126 nA per 100 mV and 39 nA per
-10 K). Calibrate again, with a pulse on s2i_cal's rst_n, once the
-supply has moved by more than 50 mV or the temperature by more than 15 K since the last
-calibration: the least moves over the three corners (60 mV at tt, 19 K at slow_cold, rows
-recal_supply_step and recal_temp_step) that use the 75 nA which the trimmed limit of 200 nA
-leaves beside the half-LSB rounding, rounded down.
+the code then holds while the error moves. With the cascode regulated, the local slopes at a fixed
+code are +29 / -67 / +16 nA per 100 mV and 0.0 / -6.5 / +6.6 nA per 10 K at tt / slow_cold /
+fast_hot (rows trim_drift_supply and trim_drift_temp, bench drift; 126 / 1 / 108 nA per 100 mV
+and -21 / -39 / -12 nA per 10 K before). The moves that use the 75 nA beside the half-LSB
+rounding are 111 mV (slow_cold) and 114 K (fast_hot) at the least (rows recal_supply_step and
+recal_temp_step), and over the whole supply range the held error stays within 200 nA at every
+corner (row dc_error_supply_range). Calibrate again, with a pulse on s2i_cal's rst_n, once the
+supply has moved by more than 100 mV or the temperature by more than 100 K since the last
+calibration. This rule rests on the three corners' local slopes; the rule for the worst part,
+with supply and temperature combined and the Monte Carlo residuals counted (design review R20),
+is not derived yet.
 
 ## Electrical characteristics
 
@@ -216,12 +220,14 @@ centre is +125 nA.
 
 | | tt | slow_cold | fast_hot | slow_cold, 20 samples at -40 C | slow_cold, 20 samples at 85 C |
 |---|---|---|---|---|---|
-| core part | +1674 nA | +1821 nA | +1797 nA | mean +1823, sigma 78 nA | mean +1388, sigma 64 nA |
-| source part | -1417 nA | -1598 nA | -1285 nA | mean -1631, sigma 359 nA | mean -1477, sigma 268 nA |
-| untrimmed error | +257 nA | +223 nA | +512 nA | -419 to +820 nA, sigma 356 nA | -525 to +367 nA, sigma 266 nA |
-| trimmed error | 21.4 nA | 9.3 nA | 26.3 nA | 2 to 161 nA, mean 67 nA | 6 to 127 nA, mean 63 nA |
+| core part | +361 nA | +545 nA | +343 nA | mean +521, sigma 117 nA | mean +330, sigma 93 nA |
+| source part | -1011 nA | -1178 nA | -893 nA | mean -1249, sigma 366 nA | mean -1088, sigma 267 nA |
+| untrimmed error | -650 nA | -632 nA | -550 nA | -1523 to +146 nA, sigma 387 nA | -1348 to -121 nA, sigma 284 nA |
+| trimmed error | 111.4 nA | 124.2 nA | 35.3 nA | 3.5 to 157.4 nA, mean 75.0 nA | 8.8 to 126.5 nA, mean 76.5 nA |
 
-The untrimmed figures are read once the memories have converged from the operating point. Read in
+Sf's dummy took about 1.3 uA out of the core part, so the untrimmed error now sits 0.8 uA below
+the window's centre, with 2.2 uA to the window's lower end at the worst Monte Carlo sample. The
+untrimmed figures are read once the memories have converged from the operating point. Read in
 cycle 3 they sat 33-54 nA lower (design review R17). Reset is released at 283 ns. The Monte Carlo
 samples differ from those of earlier runs because, with the units of each array merged into one
 instance, each sample draws one mismatch per instance, scaled to its units.
@@ -234,12 +240,14 @@ is the output current noise in phase 2 up to the next cell's fine-sample noise b
 
 | noise | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| frozen part | 79.4 nA | 80.3 nA | 78.8 nA |
-| hold part | 82.3 nA | 85.6 nA | 77.9 nA |
-| total | 114 nA | 117 nA | 111 nA |
-| noise bandwidth | 159 MHz | 218 MHz | 140 MHz |
+| frozen part | 85.2 nA | 87.1 nA | 84.9 nA |
+| hold part | 97.0 nA | 104.2 nA | 95.2 nA |
+| total | 129 nA | 136 nA | 128 nA |
+| noise bandwidth | 213 MHz | 294 MHz | 188 MHz |
 
-The stretch row is out of reach as the cell stands. At tt on the schematic (commit 61956e2,
+The faster fine loop that settles a step within one sample (the short cascode unit and Sc at
+2 um) widened the noise bandwidth from 159 to 213 MHz at tt, and the total rose from 114 nA (CI
+run of commit 61956e2). The stretch row is out of reach as the cell stands. At tt on the schematic (commit 61956e2,
 ngspice's per-device noise summary) the hold part holds Mf 34.7 nA, Mc 34.1 nA, J 32.8 nA, Io
 20.1 nA and s2i_bias's lines 42.2 nA in all, and the frozen part Mf 39.1 nA, Mc 38.4 nA and J
 36.6 nA. The two memories alone leave 73 nA, and their gm is set by the fine loop's settling and
