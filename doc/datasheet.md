@@ -258,12 +258,14 @@ three together, are in doc/failures.md (Noise bench). The sine test's SNDR on th
 ## Comparator threshold
 
 The comparator's effective threshold has no row. `signoff sim signoff/s2i_sh.toml cmp_threshold`
-runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. At
-commit 3df7c29 of the comparator work (the comparator of the CI run of commit 61956e2, before its
-equal units became one instance each) the threshold was -3.2 / +10.4 / -9.1 nA and the path
-difference -8.6 / -14.8 / -12.6 nA at tt / slow_cold / fast_hot, and -9.8 nA and -33.2 nA at ss,
-1.62 V, 85 C. On the schematic of commit 61956e2 the path difference there reads -39.6 nA
-(doc/failures.md, Comparator threshold).
+runs its bench on the whole IP with both Norton sources, and `--samples N` adds mismatch. In the
+model bench of the CI run of commit 33c76e6 the threshold is -4.4 / +8.6 / -39.4 nA and the path
+difference +1.4 / -4.3 / +6.0 nA at tt / slow_cold / fast_hot; at ss, 1.62 V, 85 C
+(`--corner slow_cold --at temp=85` on commit 33c76e6) -12.0 nA and +1.8 nA. The regulated
+cascode's settling at the start of phase 2 first moved the threshold to -111 / -199 nA at tt /
+fast_hot; the gate now floats at its phase-2 level in phase 1, and the comparator opens az and rs
+later (doc/failures.md, Regulated cascode). fast_hot keeps -39 nA of it, which the trimmed rows
+absorb (35.3 nA there, 112.9 nA at ff, 1.62 V, 85 C).
 
 ## The model and its use
 
