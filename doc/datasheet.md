@@ -100,35 +100,40 @@ is not derived yet.
 
 | row | limit | unit | tt | slow_cold | fast_hot | other runs | netlist |
 |---|---|---|---|---|---|---|---|
-| function_typical: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration (typical) | at most 1000 | nA | 339.7 |  |  |  | schematic |
-| function: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration | at most 1000 | nA | 339.7 | 640.6 | 287.4 |  | schematic |
-| dc_error_trimmed: Residual DC output error after trim, input at midscale, magnitude | at most 200 | nA | 21.44 | 9.337 | 26.28 |  | schematic |
-| dc_error_untrimmed: DC output error before trim (trim code at its reset value), signed; reported | none (stretch) | nA | 257.5 | 223.4 | 512.5 |  | schematic |
-| dc_error_mismatch: Residual DC error after trim, every Monte Carlo sample, slow corner, 1.62 V, -40 and 85 C | at most 300 | nA |  |  |  | 2.436 to 161 (40 runs) | schematic |
-| thd: THD of the sine test: 25 uA at 585.9375 kHz on 50 uA, 128 samples at 25 MHz | at most -46 | dBc | -64.66 | -57.08 | -66.08 |  | schematic |
+| function_typical: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration (typical) | at most 1000 | nA | 171.3 |  |  |  | schematic |
+| function: Held output against 100 uA minus the input, worst of 25, 50 and 75 uA, after calibration | at most 1000 | nA | 171.3 | 330.6 | 116.4 |  | schematic |
+| dc_error_trimmed: Residual DC output error after trim, input at midscale, magnitude | at most 200 | nA | 111.4 | 124.2 | 35.31 |  | schematic |
+| dc_error_untrimmed: DC output error before trim (trim code at its reset value), signed; reported | none (stretch) | nA | -650.4 | -632.1 | -549.6 |  | schematic |
+| dc_error_mismatch: Residual DC error after trim, every Monte Carlo sample, slow corner, 1.62 V, -40 and 85 C | at most 300 | nA |  |  |  | 3.518 to 157.4 (40 runs) | schematic |
+| thd: THD of the sine test: 25 uA at 585.9375 kHz on 50 uA, 128 samples at 25 MHz | at most -46 | dBc | -80.56 | -70.92 | -79.43 |  | schematic |
 | calibration_cycles: Clock cycles from reset release until calibration is done | at most 40 | cycles | 40 | 40 | 40 |  | schematic |
-| settling: Output settling error at the end of one 20 ns output phase, share of a 50 uA step, worse direction | at most 0.1 | % | 0.03226 | 0.01942 | 0.06148 |  | schematic |
-| supply_current: Supply current averaged over the sine test | at most 500 | uA | 394.5 |  |  |  | schematic |
-| model_thd_agreement: Magnitude of the model's THD less the transistors' THD, sine test, same corner | at most 3 | dB | 2.094 | 1.413 | 0.161 |  | schematic |
-| model_sndr: SNDR on the model: 83 cycles of 506.6 kHz in 4096 samples | at least 44 (stretch) | dB | 43.5 | 43 | 43.78 |  | schematic |
-| held_noise: Held output noise, rms, an estimate from .noise | at most 60 (stretch) | nA | 114.4 | 117.4 | 110.9 |  | schematic |
+| settling: Output settling error at the end of one 20 ns output phase, share of a 50 uA step, worse direction | at most 0.1 | % | 0.0138 | 0.09774 | 0.05798 |  | schematic |
+| supply_current: Supply current averaged over the sine test | at most 500 | uA | 428.2 |  |  |  | schematic |
+| model_thd_agreement: Magnitude of the model's THD less the transistors' THD, sine test, same corner | at most 3 | dB | 0.112 | 0.628 | 1.117 |  | schematic |
+| model_sndr: SNDR on the model: 83 cycles of 506.6 kHz in 4096 samples | at least 44 (stretch) | dB | 42.57 | 42.09 | 42.69 |  | schematic |
+| held_noise: Held output noise, rms, an estimate from .noise | at most 60 (stretch) | nA | 129.1 | 135.8 | 127.6 |  | schematic |
 | comparator_stability: Phase margin of the comparator's transimpedance inverter loop | at least 45 | deg | 86.57 | 74.31 | 88.7 |  | schematic |
+| bias_startup: Time from the start of a 1 us supply ramp until Io's unit and the trim DAC's unit stay within 1 % of their operating point | at most 10 | us | 8.53 | 7.817 | 7.746 |  | schematic |
 | logic_bench: Failed checks of the SAR's self-checking bench around the model | at most 0 | failures | 0 |  |  |  | configured |
 | logic_reset: Outputs still unknown after reset, in Icarus | at most 0 | outputs | 0 |  |  |  | configured |
 | flow_setup_slack: Worst setup slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 4.129 |  |  |  | configured |
 | flow_hold_slack: Worst hold slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 0.0912 |  |  |  | configured |
 | flow_route_violations: Detailed-routing violations of the routed SAR | at most 0 | violations | 0 |  |  |  | configured |
-| dc_error_trimmed_slow_hot: Residual DC output error after trim, input at midscale, magnitude: ss, 1.62 V, 85 C | at most 200 | nA |  |  |  | 52.1 to 52.1 (1 runs) | schematic |
-| dc_error_trimmed_fast_low_supply: Residual DC output error after trim, input at midscale, magnitude: ff, 1.62 V, 85 C | at most 200 | nA |  |  |  | 71.26 to 71.26 (1 runs) | schematic |
-| bias_startup: Time from the start of a 1 us supply ramp until Io's unit and the trim DAC's unit stay within 1 % of their operating point | at most 10 | us | 8.518 | 7.784 | 8.152 |  | schematic |
-| trim_drift_supply: Change of the held output at a fixed trim code per 100 mV of supply after the trim | none (stretch) | nA/100mV | 125.7 | 1.222 | 108.3 |  | schematic |
-| trim_drift_temp: Change of the held output at a fixed trim code per 10 K after the trim | none (stretch) | nA/10K | -20.81 | -38.66 | -12.46 |  | schematic |
-| recal_supply_step: Supply move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | mV | 59.68 | 6136 | 69.23 |  | schematic |
-| recal_temp_step: Temperature move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | K | 36.04 | 19.4 | 60.19 |  | schematic |
-| trim_lsb: Trim DAC LSB, as the model's fit reads it from the DAC's code steps | at most 260 | nA | 248.8 |  |  |  | schematic |
-| core_settling: settling of the held output to 0.1 % of a 50 uA step within one 20 ns phase, with the drawn and extracted s2i_core in the whole circuit | at most 0.1 | % | 0.03014 | 0.0197 | 0.05288 |  | layout |
+| dc_error_trimmed_slow_hot: Residual DC output error after trim, input at midscale, magnitude: ss, 1.62 V, 85 C | at most 200 | nA |  |  |  | 77.32 to 77.32 (1 runs) | schematic |
+| dc_error_trimmed_fast_low_supply: Residual DC output error after trim, input at midscale, magnitude: ff, 1.62 V, 85 C | at most 200 | nA |  |  |  | 112.9 to 112.9 (1 runs) | schematic |
+| dc_error_supply_range: Held midscale error after the power-up trim, supply moved to 1.62 V and to 1.98 V with the code held, larger magnitude | at most 200 | nA | 144.7 | 131.1 | 133 |  | schematic |
+| supply_move: Change of the held midscale output between 1.62 V and 1.98 V at the code found | at most 25 (stretch) | nA | 72.52 | 19.67 | 75.5 |  | schematic |
+| gain_error_pct: Gain error of the held output, from the 25 and 75 uA samples after the trim, magnitude | at most 0.5 (stretch) | % | 0.3502 | 0.9361 | 0.183 |  | schematic |
+| cascode_stability: Phase margin of the NMOS cascode's regulation loop in phase 2, held samples of 25, 50 and 75 uA | at least 45 | deg | 75.96 | 79.12 | 78.09 |  | schematic |
+| trim_drift_supply: Change of the held output at a fixed trim code per 100 mV of supply after the trim | none (stretch) | nA/100mV | 29.33 | -67.44 | 16.22 |  | schematic |
+| trim_drift_temp: Change of the held output at a fixed trim code per 10 K after the trim | none (stretch) | nA/10K | -0.01 | -6.45 | 6.58 |  | schematic |
+| recal_supply_step: Supply move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | mV | 255.7 | 111.2 | 462.3 |  | schematic |
+| recal_temp_step: Temperature move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | K | 7.5e+04 | 116.3 | 114 |  | schematic |
+| step_residue: First held sample after a 50 uA input step against the steady sample at the new level, share of the step, worse direction | at most 0.1 | % | 0.02274 | 0.0314 | 0.04972 |  | schematic |
+| trim_lsb: Trim DAC LSB, as the model's fit reads it from the DAC's code steps | at most 260 | nA | 249.7 |  |  |  | schematic |
+| core_settling: settling of the held output to 0.1 % of a 50 uA step within one 20 ns phase, with the drawn and extracted s2i_core in the whole circuit | at most 0.1 | % | 0.01526 | 0.08462 | 0.01192 |  | layout |
 
-Typed out by doc/table.py from that run's values.csv (build/signoff/s2i_sh/spec, and
+Typed out by doc/table.py from the values.csv of the CI run of commit 33c76e6 (build/signoff/s2i_sh/spec, and
 build/signoff/s2i_core/spec for core_settling). "schematic" is signoff's label for a row simulated
 with any block as a schematic: in every row here the core is its extraction and the other analog
 blocks are schematics; "configured" marks the logic and flow rows, whose figures the benches
@@ -143,7 +148,7 @@ below).
 
 ## Curves
 
-All from the CI run of commit 61956e2 (made by `make plots`, doc/plots.py, from that run's folders).
+All from the CI run of commit 33c76e6 (made by `make plots`, doc/plots.py, from that run's folders).
 
 ![held error](fig_held_error.png)
 

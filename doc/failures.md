@@ -553,3 +553,11 @@ the trim (row gain_error_pct, CI runs).
 - **The short cascode unit** (L 0.25), which cut the fine loop's load in phase 1, brought whole's
   figure to -0.33 / -0.94 / -0.16 % at tt / slow_cold / fast_hot (the CI run of commit 66b2265,
   stopped after whole; the first version with the gate floating in phase 1).
+
+## Path difference
+
+The calibration path and the held path had differed by 33 to 40 nA at ss, 1.62 V, 85 C (three
+comparator attempts under Comparator threshold). With the NMOS cascode regulated, Y no longer
+carries the load's voltage into x, and the difference there reads +1.8 nA, and -0.6 to +3.0 nA over
+10 mismatch samples (`signoff sim signoff/s2i_sh.toml cmp_threshold --corner slow_cold --at
+temp=85 --samples 10` on commit 33c76e6), within the plan's 20 and 40 nA.
