@@ -289,13 +289,15 @@ into its run folder as s2i_sh.params).
 What is not met is on signoff/pending, which CI prints, each with its attempts and best figure:
 
 - decision_noise: the trim's goal of one power-up in a thousand beyond 200 nA is not reached at
-  the cell's held noise (3600-4550 ppm on the model at the three corners); four decision rules
-  were compared in the model and the best is built.
-- held_noise (stretch, 60 nA) and model_sndr (stretch, 44 dB) are missed: 111-117 nA rms of held
-  noise, an estimate from .noise, and the model's SNDR of 43.0-43.8 dB that follows from it.
-  Three changes tried on scratch copies reached 101 nA at tt together; the two memories alone
-  leave 73 nA.
-- path_difference: the calibration path and the held path differ by 33 to 40 nA at ss, 1.62 V
-  and 85 C (-33.2 nA at commit 3df7c29, -39.6 nA on the schematic of commit 61956e2), against
-  the plan's 20 nA; three comparator attempts are in doc/failures.md, and the trimmed rows hold
-  there (52 and 71 nA).
+  the cell's held noise (2500 / 4750 / 12750 ppm on the model at tt / slow_cold / fast_hot; at
+  fast_hot the comparator's threshold of -39 nA adds to it); four decision rules were compared in
+  the model and the best is built.
+- held_noise (stretch, 60 nA) and model_sndr (stretch, 44 dB) are missed: 128-136 nA rms of held
+  noise, an estimate from .noise, and the model's SNDR of 42.1-42.7 dB that follows from it. The
+  faster fine loop that settles a step in one sample widened the noise bandwidth.
+- supply_move (stretch, 25 nA): the held output moves 20-76 nA between the supply's ends at a
+  fixed code, most of it Io's; the binding row over the supply range holds (131-145 nA).
+- gain_error_pct (stretch, 0.5 %): -0.94 % at slow_cold.
+- The recalibration rule for the worst part, a recalibration on request, and the drawing of
+  s2i_out, s2i_dac, s2i_bias and s2i_cmp are the work that follows (design review R20, R23,
+  R24, R27).
