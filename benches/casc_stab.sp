@@ -67,6 +67,8 @@ itest 0 xdut.xout.gnc dc 0 ac 1
 .nodeset v(xdut.xout.gnc)=1.3 v(xdut.xout.nb)=1.05 v(xload.xout.gnc)=1.3
 
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 let pm = vector(3)
 let fc = vector(3)
 let t0 = vector(3)

@@ -35,6 +35,8 @@ gcn 0 xcmp.o c cdc 0
 itest 0 xcmp.o dc 0 ac 1
 
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 let pm = vector(2)
 let fc = vector(2)
 let t0 = vector(2)

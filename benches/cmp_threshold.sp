@@ -60,6 +60,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .include bias_hint.spice
 
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 save v(cmp) v(vdd) v(iref) v(iout) v(xdut.c) i(vmout) @m.xdut.xout.xscal.msky130_fd_pr__nfet_01v8_lvt[id]
 stop when time > 161n
 tran 0.2n 760n 0 0.5n

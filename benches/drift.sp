@@ -56,6 +56,8 @@ rtemp tnode 0 1meg
 .include bias_hint.spice
 
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 * vectors live in the plot of their analysis, so what crosses analyses is kept in variables
 save i(vmout) v(tnode)
 op

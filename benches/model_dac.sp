@@ -68,6 +68,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * (print follows numdgt; echo keeps six). A measure that does not run leaves the sentinel 1,
 * which model_bench.py rejects.
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 save i(vmout)
 run
 let n = 3

@@ -69,6 +69,8 @@ hprobe probe 0 vmout 1
 rprobe probe 0 1meg
 
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 * COARSE SAMPLE, PHASE 1A
 op
 let supply = v(vdd)

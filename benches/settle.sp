@@ -63,6 +63,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * END OF PHASE AGAINST FINAL VALUE, BOTH DIRECTIONS
 * The end of the phase is when the next cell's fine switch would open, 38.9 ns into the cycle.
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 save i(vmout)
 run
 meas tran iend_up find i(vmout) at=158.9n

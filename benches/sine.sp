@@ -46,6 +46,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * One sample a cycle, the mean over 34.5-38.5 ns of phase 2 (the next cell's fine switch opens at
 * 39 ns), written one per line for spectrum.py.
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 shell rm -f samples.txt
 save i(vmout) i(vsup)
 run

@@ -55,6 +55,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * The last time at which Io (XIO) and the DAC's bit-4 units (XU4A) come within 1 % of their operating
 * point; t_start_us is the later of the two, and both must be within 1 % at the end.
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 alterparam ramp=0
 reset
 op

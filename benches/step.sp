@@ -49,6 +49,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * Residues are signed per direction (up: the input from 25 to 75 uA) and as magnitudes for the
 * worse direction. Every sample must read 10-90 uA: a measure that did not run leaves 1 A.
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 save i(vmout)
 run
 let bad = 0

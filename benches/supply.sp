@@ -69,6 +69,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 .include bias_hint.spice
 
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 save i(vmout) i(vmin) i(vmbias) v(cal_done)
 save @m.xdut.xout.xnc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xout.xio.msky130_fd_pr__pfet_01v8_lvt[id]
 run

@@ -114,6 +114,8 @@ xload vddl vss lin lp1 lp1n lp1a lp1b next_cell
 * devices are renumbered, so it is not in the lists: its margins were read on the schematic
 * (design review R1, R12), and X's level is printed at each held sample (x25_p2, x75_p2).
 .control
+* one ngspice run is one thread (ngspice with OpenMP defaults to two)
+set num_threads=1
 set pdevs = ( xout.xio xout.xioc xout.xpc xbias.xpi xbias.xpic )
 set ndevs = ( xout.xnc xbias.xmr xbias.xmrc xbias.xmi xbias.xmic xbias.xmd xbias.xmdc0 xbias.xmsof xbias.xmsor )
 save i(vmout) i(vmin) v(cal_done) v(iin) v(iref) v(xdut.x) v(xdut.y) v(xdut.c) v(vdd) v(xdut.vbpo)
