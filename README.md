@@ -18,7 +18,7 @@ Verilator. The memory core s2i_core is drawn by layout/s2i_core.py and simulated
                  vdd                                   vdd            vdd
                   | J = 50 uA, cascoded PMOS            | Io 95 uA      | trim DAC 0-7.75 uA
                   v                                     v               v
- iin --[Sin p1]--> X --[NMOS cascode, So on /p1]------> Y <-------------+
+ iin --[Sin p1]--> X --[regulated NMOS cascode]-------> Y <-------------+
   \--[Sdmp /p1]--> in-dump                              |
           +-----------+-----------+                     +-- PMOS cascode --+--[p2 & !cal]--> iout --> next cell
        [Sc p1a]   Mc coarse   Mf fine   [Sf p1b]                           +--[p2 & cal]---> C --> TIA comparator --> cmp
@@ -52,38 +52,40 @@ gives the rule for calibrating again once the supply or the temperature has move
 
 ## Results
 
-The figures come from the CI run of commit 61956e2 unless a row names another run. That run was
-`.ci/run` on a clean clone, which runs `make test`, and both configurations ended SIGNOFF PASS.
-Every bench simulates the extracted core with the other blocks as schematics carrying their
-estimated wire loads, so signoff labels the rows "on the schematic". Corners are tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C).
+The figures come from the CI run of commit 33c76e6 unless a row names another run; the CI run of
+46b5e02 gave every figure equal. Each was `.ci/run` on a clean clone, which runs `make test`, and
+both configurations ended SIGNOFF PASS. Every bench simulates the extracted core with the other
+blocks as schematics carrying their estimated wire loads, so signoff labels the rows "on the
+schematic". Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
+85 C).
 
 | row | limit | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| function_typical: worst held error at 25, 50, 75 uA after trim | at most 1000 nA, tt | 340 nA | | | met |
-| function | at most 1000 nA | 340 nA | 641 nA | 287 nA | met |
-| dc_error_trimmed | at most 200 nA | 21.4 nA | 9.3 nA | 26.3 nA | met |
-| dc_error_untrimmed (stretch) | none | +257 nA | +223 nA | +512 nA | printed |
-| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | worst 161 nA (-40 C); 40 samples 2-161 nA | | met |
+| function (function_typical at tt): worst held error at 25, 50, 75 uA after trim | at most 1000 nA | 171 nA | 331 nA | 116 nA | met |
+| dc_error_trimmed | at most 200 nA | 111.4 nA | 124.2 nA | 35.3 nA | met |
+| dc_error_untrimmed (stretch) | none | -650 nA | -632 nA | -550 nA | printed |
+| dc_error_mismatch: 20 samples at -40 C and 20 at 85 C, slow_cold | at most 300 nA | | 40 samples 3.5-157 nA | | met |
 | calibration_cycles | at most 40 | 40 | 40 | 40 | met |
-| thd | at most -46 dBc | -64.7 dBc | -57.1 dBc | -66.1 dBc | met |
-| supply_current | at most 500 uA, tt | 395 uA | | | met |
-| settling | at most 0.1 % | 0.032 % | 0.019 % | 0.061 % | met |
-| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 114 nA | 117 nA | 111 nA | missed, printed |
+| thd | at most -46 dBc | -80.6 dBc | -70.9 dBc | -79.4 dBc | met |
+| supply_current | at most 500 uA, tt | 428 uA | | | met |
+| settling | at most 0.1 % | 0.014 % | 0.098 % | 0.058 % | met |
+| held_noise (stretch, estimate from .noise) | at most 60 nA rms | 129 nA | 136 nA | 128 nA | missed, printed |
 | comparator_stability | at least 45 deg | 86.6 deg | 74.3 deg | 88.7 deg | met |
-| model_thd_agreement (model bench) | at most 3 dB | 2.09 dB | 1.41 dB | 0.16 dB | met |
-| model_sndr (stretch, model bench) | at least 44 dB | 43.5 dB | 43.0 dB | 43.8 dB | missed, printed: the held noise |
+| model_thd_agreement (model bench) | at most 3 dB | 0.11 dB | 0.63 dB | 1.12 dB | met |
+| model_sndr (stretch, model bench) | at least 44 dB | 42.6 dB | 42.1 dB | 42.7 dB | missed, printed: the held noise |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | 4.13 ns, 0.091 ns, 0 | | | met |
-| bias_startup: start-up from a 1 us supply ramp | at most 10 us | 8.5 us | 7.8 us | 8.2 us | met |
-| dc_error_trimmed_slow_hot (project row: ss, 1.62 V, 85 C) | at most 200 nA | | 52.1 nA | | met |
-| dc_error_trimmed_fast_low_supply (project row: ff, 1.62 V, 85 C) | at most 200 nA | | | 71.3 nA | met |
-| trim_lsb (project row: the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 248.8 nA | | | met |
-| trim_drift_supply, trim_drift_temp (stretch; bench drift, code held) | none | +126 nA/100 mV, -21 nA/10 K | +1 nA/100 mV, -39 nA/10 K | +108 nA/100 mV, -12 nA/10 K | printed |
-| recal_supply_step, recal_temp_step (stretch; moves that use the 75 nA beside the rounding) | none | 60 mV, 36 K | 6136 mV, 19 K | 69 mV, 60 K | printed: recalibrate beyond 50 mV or 15 K |
-| step_residue (project row: first held sample after a 50 uA input step; `signoff sim ... step`, commit 99043d6) | at most 0.1 % | 0.131 % | 2.02 % | 0.178 % | missed, open (signoff/pending) |
-| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.030 % | 0.020 % | 0.053 % | met |
-| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; area 2100 um2 (56.3 x 37.3 um) |
+| bias_startup: start-up from a 1 us supply ramp | at most 10 us | 8.5 us | 7.8 us | 7.7 us | met |
+| dc_error_trimmed_slow_hot, dc_error_trimmed_fast_low_supply (ss and ff at 1.62 V, 85 C) | at most 200 nA | | 77.3 nA | 112.9 nA | met |
+| dc_error_supply_range: trimmed at the corner's supply, read at 1.62 and 1.98 V | at most 200 nA | 144.7 nA | 131.1 nA | 133.0 nA | met |
+| supply_move (stretch): the move between the supply's ends at the code found | at most 25 nA | 72.5 nA | 19.7 nA | 75.5 nA | missed, printed |
+| step_residue: first held sample after a 50 uA step | at most 0.1 % | 0.023 % | 0.031 % | 0.050 % | met |
+| cascode_stability: the NMOS cascode's regulation loop | at least 45 deg | 76.0 deg | 79.1 deg | 78.1 deg | met |
+| gain_error_pct (stretch): from whole's 25 and 75 uA samples | at most 0.5 % | 0.35 % | 0.94 % | 0.18 % | missed, printed |
+| trim_lsb (the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 249.7 nA | | | met |
+| trim_drift_supply, trim_drift_temp (stretch; bench drift, code held) | none | +29 nA/100 mV, 0 nA/10 K | -67 nA/100 mV, -6 nA/10 K | +16 nA/100 mV, +7 nA/10 K | printed |
+| core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.015 % | 0.085 % | 0.012 % | met |
+| s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; 2128 um2 |
 
 Open items are listed in signoff/pending, which CI prints first.
 
@@ -111,31 +113,26 @@ many simulations at once as `nproc` reports (JOBS).
 
 ## Run times
 
-One-thread time of each bench at tt on commit 61956e2. The decks that the CI run of that commit
-wrote were each rerun on its own with ngspice, and the command benches are timed by their own logs
-inside that CI run (doc/benches.md, Run times).
+One-thread time of each bench at tt on commit 0c4374f: `signoff sim ... --corner tt --samples 0`,
+four at once on the eight cores, wall time with netlisting (doc/benches.md, Run times).
 
 | bench | one run at tt | runs in one CI run | sum |
 |---|---|---|---|
-| whole (40-cycle search, 2080 ns) | 103 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 77 min |
-| model (two lanes: sine deck 247-268 s, block decks 276-289 s, then the calibration bench 21-22 s, in the CI run) | 299-311 s wall, two threads | 3 | about 28 min of thread time |
-| model_dac | 55 s | 1 (row at tt) + 1 in its fault | 1.8 min |
-| sine | 199 s | 3 | 10 min |
-| settle | 71 s | 9 (3 corners in each configuration, 3 in the settling fault) | 10.7 min |
-| drift | 42 s | 3 | 2.1 min |
-| noise | 12 s | 3 | 0.6 min |
-| startup | 10 s | 3 | 0.5 min |
-| cmp_stab | 0.9 s | 3 | 0.05 min |
-| logic, logic_reset (Icarus) | 22 s, under 1 s | 1 each + the logic fault | 0.7 min |
-| flow (ORFS, two OpenROAD threads) | 148 s wall | 1 | 2.5 min |
-| DRC, LVS, extraction, layout fault | 10 s | 1 | 0.2 min |
-| step (measured alone on commit 99043d6) | 43 s | 6 (3 corners, 3 in its fault) | 4.3 min |
-| cmp_threshold | 60-66 s inside the model bench | 0 of its own (no row; `signoff sim` only) | |
-| all | | 85 | about 139 min of thread time |
+| whole (reset, 40-cycle search, 2080 ns) | 149 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 112 min |
+| model (two lanes: the sine deck; model_dc, model_dac, cmp_threshold, noise) | 356 s wall, two threads | 3 | 36 min |
+| supply (7.6 us: search, two supply moves) | 556 s | 3 | 28 min |
+| sine | 320 s | 3 | 16 min |
+| settle | 60 s | 9 (3 corners in each configuration, 3 in its fault) | 9 min |
+| step | 52 s | 6 (3 corners, 3 in its fault) | 5.2 min |
+| flow (ORFS, two OpenROAD threads) | 210 s wall in CI | 1 | 3.5 min |
+| drift, model_dac | 56 s, 67 s | 3, 2 (1 in its fault) | 5 min |
+| casc_stab, noise, startup, cmp_stab | 24 s, 16 s, 13 s, 2 s | 3 each | 2.7 min |
+| logic, logic_reset, DRC, LVS, extraction | 34 s, under 1 s, 10 s | 1 each, + the logic and layout faults | 1 min |
+| all | | 89 | about 218 min of thread time |
 
-The CI run of commit 61956e2 took 16 min 14 s of wall time on eight cores (`signoff run -j 8`),
-within the aim of 30 minutes. The CI run of commit 9a15954 on two cores took 64 min 29 s, within
-the budget of 100 minutes and over the aim of 30.
+The CI run of commit 46b5e02 took 42 min 9 s on eight cores (every figure equal to 33c76e6's), 39
+min of it in `signoff run` of signoff/s2i_sh.toml: over the aim of 30 minutes (signoff/pending,
+ci_time). Eight copies of whole's tt deck run at once took 155-193 s each, two at once 128-131 s.
 
 ## Documents
 

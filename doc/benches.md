@@ -92,12 +92,20 @@ position is added) fails 8 of the 13 cases (tests/test_logic.py runs it).
 
 ## Run times
 
-The table in the README gives each bench's one-thread time at tt on commit 61956e2. whole, sine,
-settle, drift, noise, startup and cmp_stab were measured by running the deck that the CI run of
-that commit wrote (run.sp) on its own with ngspice, with at most two other simulations on the CI
-machine. The model bench's decks, model_dac, logic, logic_reset and flow are timed as their own
-logs report them inside that CI run, with eight or more simulations sharing eight cores, so those
-figures are high.
+The table in the README gives each bench's one-thread time at tt on commit 0c4374f, the first with
+`set num_threads=1` in every deck: each bench ran once through `signoff sim signoff/s2i_sh.toml
+BENCH --corner tt --samples 0`, four at once on the eight cores, timed from start to end
+(netlisting included). flow is timed by its own log in the CI run of commit 46b5e02.
+
+Before that commit each ngspice run took ngspice's default of two OpenMP threads, and the figures
+below for 61956e2 and earlier were measured that way.
+
+The CI run of commit 46b5e02 took 42 min 9 s: about 1.6 min of set-up (venv, d_cosim build, layout, lint,
+pytest), about 1.6 min for signoff/s2i_core.toml and 39 min for signoff/s2i_sh.toml (36.9 min of benches,
+then its faults). Inside it the whole runs took 161-224 s each, sine 565-600 s, the model bench
+690-728 s and the supply bench 718-849 s. The supply runs started after the locked rows' runs
+(signoff starts the locked rows first, then the project's rows in signoff/s2i_sh.toml's order) and
+ended last, 5 minutes after the rest.
 
 The CI run of commit 61956e2 took 16 min 14 s of wall time on the build machine's eight cores
 (`signoff run -j 8`), 13.4 minutes of it in the benches of signoff/s2i_sh.toml. On two cores the

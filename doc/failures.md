@@ -139,6 +139,16 @@ Each failure met on the way, with its cause and fix and the run that showed it. 
   8.52 us, 86.6 deg), whole at slow_cold and fast_hot within 2 nA. The CI run of commit 61956e2
   then took 16 min 14 s (README, Run times).
 
+- **CI at 47 minutes.** The CI run of commit 33c76e6 took 47 min on eight cores, over the aim of
+  30: the regulated cascode made each run of the two-cell benches about 15 % slower (whole's tt
+  deck alone 128 s against 111 s on 61956e2's circuit), and the supply bench (three 7.6 us runs)
+  started last. Each deck ran ngspice's default two OpenMP threads, so eight runs at once took
+  sixteen threads; every deck now sets num_threads=1 (the simulation notes' rule), and the supply
+  rows come first among the project's rows. The CI run of commit 46b5e02 took 42 min 9 s with
+  every figure equal. A copy of whole's tt deck that saved two vectors instead of 44 took 144 s
+  against 131 s. Eight copies of that deck run at once took 155-193 s each: the work, about 218
+  one-thread minutes, does not fit 30 minutes on this machine (signoff/pending, ci_time).
+
 - **Sine past its 40 minutes.** In the first CI run (commit b3c498a, two runs at once) the sine
   deck at tt was stopped at its 40-minute limit: 5.2 us of transient at reltol 1e-4. The deck now
   runs at ngspice's default reltol, as whole does, and may take 60 minutes.
