@@ -168,9 +168,10 @@ Runs named here:
      - major
      - budget in wall minutes from one-thread times measured where CI runs
      - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
-     - closed: 16 min 14 s of wall time on eight cores, 13.4 minutes of it in the benches; one
-       whole run of 2080 ns 103 s at tt beside two other simulations, about 135 one-thread
-       minutes in all (CI 61956e2, README). The 40-cycle search had taken CI to 39 minutes (CI
+     - open: 42 min 9 s on eight cores, over the aim of 30, with about 218 one-thread minutes
+       of benches (CI 46b5e02; README, Run times; signoff/pending, ci_time). Before the supply,
+       step and cascode benches: 16 min 14 s, 13.4 minutes of it in the benches, one whole run
+       103 s at tt on two ngspice threads beside two other simulations (CI 61956e2). The 40-cycle search had taken CI to 39 minutes (CI
        77b051b) until equal parallel units became one instance each (doc/failures.md, Bench
        time). On two cores: 64 min 29 s of wall time, exit 0 (CI 9a15954 on two cores)
    * - R14
