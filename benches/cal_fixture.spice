@@ -1,14 +1,21 @@
+* The trim search (rtl/s2i_cal.sv through d_cosim) between kit buffers. cal_fixture_req has the
+* recalibration request as a pin; cal_fixture holds it low.
 .subckt cal_fixture vdd vss p1b rst_n cmp trim4 trim3 trim2 trim1 trim0 cal_en cal_done vsup=1.8
+xreq vdd vss p1b rst_n cmp vss trim4 trim3 trim2 trim1 trim0 cal_en cal_done cal_fixture_req vsup={vsup}
+.ends
+
+.subckt cal_fixture_req vdd vss p1b rst_n cmp req trim4 trim3 trim2 trim1 trim0 cal_en cal_done
++ vsup=1.8
 
 * ANALOG TO DIGITAL
-ain [%vd(p1b vss) %vd(rst_n vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d] cal_in
+ain [%vd(p1b vss) %vd(rst_n vss) %vd(cmp vss) %vd(req vss)] [clk_d rst_n_d cmp_d req_d] cal_in
 .model cal_in adc_bridge (in_low={vsup/2} in_high={vsup/2} rise_delay=50p fall_delay=50p)
 
 * SEARCH
 * The search is built from rtl/ by `make cosim`.
 .model cal_sar d_cosim simulation="$ROOT/build/s2i_cal_cosim.so" delay=100p
 * trim4 leaves the wrapper inverted so that its reset state is all zeros.
-asar [clk_d rst_n_d cmp_d] [~trim4_d trim3_d trim2_d trim1_d trim0_d cal_en_d cal_done_d] cal_sar
+asar [clk_d rst_n_d cmp_d req_d] [~trim4_d trim3_d trim2_d trim1_d trim0_d cal_en_d cal_done_d] cal_sar
 
 * DIGITAL TO ANALOG
 aout [trim4_d trim3_d trim2_d trim1_d trim0_d cal_en_d cal_done_d]

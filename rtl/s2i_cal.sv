@@ -1,10 +1,14 @@
-// Power-up trim search of the held output against the reference: five single-shot bit trials,
-// then an up/down tracking phase whose final code is the mean of the 32 codes it tried.
+// Trim search of the held output against the reference: five single-shot bit trials, then an
+// up/down tracking phase whose final code is the mean of the 32 codes it tried.
 // 3 set-up cycles + 5 bit trials + 32 tracking trials = 40 cycles from reset release to cal_done.
+// Recalibration on request: a rising edge of req seen at a clk edge starts the same search afresh,
+// counting that edge as the first after release, so cal_done rises 39 edges later. A request
+// during a search starts it again; a request held high starts one search; reset overrides req.
 module s2i_cal (
   input  logic       clk,      // p1b, rising edge
   input  logic       rst_n,
   input  logic       cmp,      // 1: output above reference
+  input  logic       req,      // recalibration request, sampled at clk's rising edge
   output logic [4:0] trim,
   output logic       cal_en,
   output logic       cal_done
@@ -25,6 +29,8 @@ module s2i_cal (
   logic [10:0] sum;       // sum of the positions tried so far, at most 32 * 32
   logic [10:0] sum_next;
   logic [5:0]  mean;      // floor of the mean of the 32 positions tried
+  logic        req_q;     // req at the last edge
+  logic        start;     // a rising edge of req: the search starts afresh
 
   assign trial    = (step >= STEP_FIRST_TRIAL && step <= STEP_LAST_TRIAL)
                   ? (5'b10000 >> (step - STEP_FIRST_TRIAL)) : 5'b00000;
@@ -41,6 +47,11 @@ module s2i_cal (
   assign sum_next = sum + {5'd0, pos};
   assign mean     = sum_next[10:5];
 
+  // REQUEST
+  // Only a rising edge starts a search. req_q resets high, so a request already high at release
+  // is no edge: the power-up search runs once.
+  assign start    = req & ~req_q;
+
   // SEARCH
   // The first edge after release changes only step[0] and cal_en, so a release
   // close to a clock edge delays the search by one cycle and cannot corrupt it.
@@ -54,9 +65,20 @@ module s2i_cal (
       sum      <= 11'd0;
       cal_en   <= 1'b0;
       cal_done <= 1'b0;
+      req_q    <= 1'b1;
+    end else if (start) begin
+      // as the first edge after release: the comparator wakes and the present code stays until
+      // step 2 loads code 16
+      step     <= 6'd1;
+      pos      <= 6'd16;
+      sum      <= 11'd0;
+      cal_en   <= 1'b1;
+      cal_done <= 1'b0;
+      req_q    <= 1'b1;
     end else if (!cal_done) begin
       step   <= step + 6'd1;
       cal_en <= 1'b1;
+      req_q  <= req;
       if (step == STEP_FIRST_TRIAL - 6'd1) begin
         trim <= 5'd16;
         sum  <= 11'd0;
@@ -73,6 +95,8 @@ module s2i_cal (
           cal_done <= 1'b1;
         end
       end
+    end else begin
+      req_q  <= req;
     end
   end
 

@@ -1,6 +1,6 @@
 // Single-vector wrapper of the trim search for d_cosim.
 module s2i_cal_cosim (
-  input  logic [2:0] din,   // clk rst_n cmp
+  input  logic [3:0] din,   // clk rst_n cmp req
   output logic [6:0] dout   // trim4_n trim[3:0] cal_en cal_done
 );
 
@@ -9,9 +9,10 @@ module s2i_cal_cosim (
   logic       cal_done;
 
   s2i_cal cal (
-    .clk      (din[2]),
-    .rst_n    (din[1]),
-    .cmp      (din[0]),
+    .clk      (din[3]),
+    .rst_n    (din[2]),
+    .cmp      (din[1]),
+    .req      (din[0]),
     .trim     (trim),
     .cal_en   (cal_en),
     .cal_done (cal_done)
@@ -21,6 +22,6 @@ module s2i_cal_cosim (
   // reset state is forced here while rst_n is low. trim[4] leaves inverted and is inverted
   // again at the fixture's d_cosim port, so the reset state is the all-zero
   // state that d_cosim starts in and the operating point has code 16.
-  assign dout = din[1] ? {~trim[4], trim[3:0], cal_en, cal_done} : 7'b0000000;
+  assign dout = din[2] ? {~trim[4], trim[3:0], cal_en, cal_done} : 7'b0000000;
 
 endmodule
