@@ -18,6 +18,10 @@ s2i_sh drift: the held output at a fixed trim code as supply and temperature mov
 *   recal_supply_mv      supply change that uses up the 75 nA that the trimmed limit (200 nA)
 *                        leaves beside the half-LSB rounding (125 nA)
 *   recal_temp_k         the same for temperature
+*   temp_move_na         the largest change of the held output from the corner's temperature to
+*                        -40, 27 or 85 C, supply at the corner's: the move over the temperature
+*                        range after one trim at the corner's temperature (temp_cold_na,
+*                        temp_room_na and temp_hot_na are the changes to each)
 
 * SUPPLIES
 vsup vdd_s 0 {vdd}
@@ -77,6 +81,7 @@ set v0 = $&v0
 set v1 = $&v1
 set dv = $&dv
 set t1 = $&t1
+set t0 = $&t0
 set dt = $&dt
 tran 0.2n 320n 0 0.5n
 meas tran i0 avg i(vmout) from=314.5n to=318.5n
@@ -101,6 +106,32 @@ echo "supply_na_per_100mv = $&s_v"
 echo "temp_na_per_10k = $&s_t"
 echo "recal_supply_mv = $&r_v"
 echo "recal_temp_k = $&r_t"
+* the temperature range at the corner's supply, code held; the corner's own temperature is i0.
+* reset restores .temp, so the temperature is set after it.
+alterparam vdd = $v0
+set mv = 0
+set names = ( cold room hot )
+set k = 0
+foreach tk -40 27 85
+  let kk = $k + 1
+  set k = $&kk
+  let dk = abs($tk - $t0)
+  if dk < 0.5
+    echo "temp_$names[$k]_na = 0"
+  else
+    reset
+    option temp = $tk
+    tran 0.2n 320n 0 0.5n
+    meas tran ik avg i(vmout) from=314.5n to=318.5n
+    let d = (ik - $i0)*1e9
+    echo "temp_$names[$k]_na = $&d"
+    if abs(d) > $mv
+      let m = abs(d)
+      set mv = $&m
+    end
+  end
+end
+echo "temp_move_na = $mv"
 quit
 .endc
 .end
