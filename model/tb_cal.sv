@@ -46,6 +46,7 @@ module tb_cal;
     .clk      (clk),
     .rst_n    (rst_n),
     .cmp      (cmp),
+    .req      (1'b0),      // power-ups only: a request runs the same search afresh
     .trim     (trim),
     .cal_en   (cal_en),
     .cal_done (cal_done)

@@ -45,6 +45,9 @@ the search clocked once per cycle; it prints cal_fail_ppm, cal_fail_count, cycle
 cycles_worst (edges from reset release to cal_done) and trimmed_error_worst_a. The same bench
 gives the same figures in Icarus and Verilator (checked at 120 nA, 20000 power-ups: 1700 ppm in
 both).
+tb_cal ties the search's recalibration request (req) low: a request runs the same search afresh
+from code 16 after the same two wake-up cycles, so the share of power-ups beyond 200 nA is also
+that of recalibrations.
 
 ## Model bench
 
