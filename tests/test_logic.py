@@ -47,7 +47,7 @@ def logic_log(verdicts=None, failures=None, declared=None, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def reset_log(points=12, unknown_bits=0, figure=None):
+def reset_log(points=run_logic.RESET_POINTS, unknown_bits=0, figure=None):
     lines = []
     for k in range(1, points + 1):
         bits = "x" if (unknown_bits and k == 1) else "0"
@@ -95,7 +95,7 @@ def test_reset_log_parses():
 
 @pytest.mark.parametrize("text", [
     "",
-    reset_log(points=11),                                                   # a point missing
+    reset_log(points=run_logic.RESET_POINTS - 1),                           # a point missing
     reset_log(figure=0, unknown_bits=1),                                    # sum disagrees
     reset_log().replace("unknown_outputs = 0\n", ""),                       # no figure
     reset_log().replace("point 3,", "point 4,"),                            # out of order
@@ -158,14 +158,17 @@ def test_reset_bench_as_shipped():
 
 
 def test_reset_bench_sees_a_flop_left_out_of_reset(tmp_path):
-    """cal_done left out of the reset branch stays x at every point: 12 unknown bits."""
+    """cal_done left out of the reset branch stays x, and the search with it, until the request
+    clears it: x at the 13 points before the request's edge, known at the 4 from it on."""
     root = copy_root(tmp_path)
     source = root / "rtl/s2i_cal.sv"
     text = source.read_text()
-    assert text.count("      cal_done <= 1'b0;\n") == 1
-    source.write_text(text.replace("      cal_done <= 1'b0;\n", ""))
-    figure, _ = run_logic.run("reset", root=root, out=tmp_path / "out")
-    assert figure == f"unknown_outputs = {run_logic.RESET_POINTS}"
+    reset_branch = "      cal_done <= 1'b0;\n      req_q    <= 1'b1;\n    end else if (start) begin\n"
+    assert text.count(reset_branch) == 1
+    source.write_text(text.replace(reset_branch, reset_branch.split("\n", 1)[1]))
+    figure, report = run_logic.run("reset", root=root, out=tmp_path / "out")
+    assert figure == f"unknown_outputs = {run_logic.RESET_POINTS - 4}"
+    assert all(line.endswith(" 1 unknown bits") for line in report[:-4])
 
 
 def test_logic_fault_is_caught(tmp_path):

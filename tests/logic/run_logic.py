@@ -39,7 +39,7 @@ LOGIC_CASES = (
     "tracking_noise_low_end",
     "tracking_noise_high_end",
 )
-RESET_POINTS = 12
+RESET_POINTS = 17
 
 BENCHES = {
     "logic": {
