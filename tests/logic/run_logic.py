@@ -38,6 +38,18 @@ LOGIC_CASES = (
     "tracking_noise_window",
     "tracking_noise_low_end",
     "tracking_noise_high_end",
+    "req_at_2ns",
+    "req_at_5ns",
+    "req_at_9p9ns",
+    "req_at_10p1ns",
+    "req_at_15ns",
+    "req_at_25ns",
+    "req_at_35ns",
+    "req_in_search",
+    "req_in_reset",
+    "req_held_high",
+    "req_as_done_rises",
+    "req_pulse_one_cycle",
 )
 RESET_POINTS = 17
 

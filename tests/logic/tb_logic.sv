@@ -15,7 +15,12 @@
 // MSB first (cmp = 1 clears the bit on trial, then the next bit is set), then 32 tracking trials
 // (cmp = 1: position one down, cmp = 0: one up, position held within 0-32, code = position, 31 for
 // 32), the final code the floor of the mean of the 32 positions tried (at most 31), cal_en high
-// from the first edge until the 40th, which raises cal_done. One nanosecond after each edge the
+// from the first edge until the 40th, which raises cal_done. A recalibration request is a rising
+// edge of req seen at a p1b edge (req high at that edge and low at the last one; taken as high
+// at release, so a request already high then is none): that edge is the first of a fresh search
+// whatever the search was doing (cal_en high, cal_done low, position 16, no positions tried), and
+// the code it found stays through the first two edges, the comparator's wake-up, until the third
+// sets code 16 as at power-up. Reset overrides a request. One nanosecond after each edge the
 // search's trim, cal_en and cal_done must equal the reference's (cases that set ref_on).
 //
 // Each case prints one line "CASE NAME PASS|FAIL: detail", then a few "note:" lines for its first
@@ -34,6 +39,7 @@ module tb_logic;
   logic       clk = 1'b0;   // p1b
   logic       mclk = 1'b0;  // the model's decision clock, 30 ns into each cycle
   logic       rst_n = 1'b0;
+  logic       req = 1'b0;   // recalibration request
   logic       cmp;          // the bit the search sees
   logic [4:0] trim;
   logic       cal_en, cal_done;
@@ -53,6 +59,7 @@ module tb_logic;
     .clk      (clk),
     .rst_n    (rst_n),
     .cmp      (cmp),
+    .req      (req),
     .trim     (trim),
     .cal_en   (cal_en),
     .cal_done (cal_done)
@@ -88,6 +95,8 @@ module tb_logic;
   int         r_sum;
   logic       r_en, r_done;
   int         r_positions [$];
+  logic       r_req_q;      // req at the last edge, high out of reset
+  int         r_starts;     // searches started by a request
   int         r_hits_0, r_hits_32;  // tracking trials tried at positions 0 and 32
   int         ref_misses = 0;
   string      ref_first = "";
@@ -100,6 +109,7 @@ module tb_logic;
     r_en = 1'b0;
     r_done = 1'b0;
     r_positions.delete();
+    r_req_q = 1'b1;
   endfunction
 
   function automatic void ref_step(input logic c);
@@ -107,7 +117,9 @@ module tb_logic;
     if (r_done) return;
     r_edge++;
     r_en = 1'b1;
-    if (r_edge <= 3) begin
+    if (r_edge < 3) begin
+      // wake-up: the code stays (16 out of reset, the last one found after a request)
+    end else if (r_edge == 3) begin
       r_code = 5'd16;
     end else if (r_edge <= 8) begin
       bit_no = 8 - r_edge;                     // 4 at edge 4 ... 0 at edge 8
@@ -130,20 +142,40 @@ module tb_logic;
     end
   endfunction
 
+  // one p1b edge after release: a request starts the search afresh with this edge as its first,
+  // else the search steps on the cmp bit
+  function automatic void ref_edge(input logic c, input logic rq);
+    logic rose;
+    rose = (rq === 1'b1 && r_req_q === 1'b0);
+    r_req_q = rq;
+    if (rose) begin
+      r_edge = 1;
+      r_en = 1'b1;
+      r_done = 1'b0;
+      r_pos = 16;
+      r_sum = 0;
+      r_positions.delete();
+      r_starts++;
+    end else begin
+      ref_step(c);
+    end
+  endfunction
+
   always @(negedge rst_n) begin
     ref_reset();
     ref_armed = ref_on;
   end
 
   always @(posedge clk) begin
-    logic c;
+    logic c, rq;
     c = cmp;
-    if (ref_on && ref_armed && rst_n === 1'b1) ref_step(c);
+    rq = req;
+    if (ref_on && ref_armed && rst_n === 1'b1) ref_edge(c, rq);
     #1;
     if (ref_on && ref_armed && (trim !== r_code || cal_en !== r_en || cal_done !== r_done)) begin
       ref_misses++;
       if (ref_first == "")
-        $sformat(ref_first, "at %0t ps, edge %0d after release: trim %0d cal_en %b cal_done %b, reference %0d %b %b",
+        $sformat(ref_first, "at %0t ps, edge %0d of the search: trim %0d cal_en %b cal_done %b, reference %0d %b %b",
                  $time, r_edge, trim, cal_en, cal_done, r_code, r_en, r_done);
     end
   end
@@ -164,6 +196,7 @@ module tb_logic;
     ref_armed = 1'b0;
     r_hits_0 = 0;
     r_hits_32 = 0;
+    r_starts = 0;
   endtask
 
   task automatic miss(input string what);
@@ -489,6 +522,325 @@ module tb_logic;
     case_end(s);
   endtask
 
+  // RECALIBRATION REQUESTS
+  // A request is followed with the reference on: every edge of it is checked against the
+  // reference, and these tasks check the timing and the final code beside.
+
+  // one noiseless power-up at untrimmed error e0 with the reference armed: 40 edges, the nearest
+  // code, then hold_edges edges of hold; returns the code
+  task automatic powered_up(input real e0, input int hold_edges, output logic [4:0] code);
+    int edges;
+    string s;
+    model.e0 = e0;
+    reset_and_release();
+    run_to_done(code, edges);
+    if (edges != SEARCH_EDGES) begin
+      $sformat(s, "power-up at e0 %.1f nA: cal_done after %0d edges", e0 * 1e9, edges);
+      miss(s);
+    end
+    check_hold(code, hold_edges);
+  endtask
+
+  // follows a request that rose at t_req (ns) and that the next p1b edge sees: that edge must
+  // raise cal_en and clear cal_done, cal_done must rise 39 edges after it (SEARCH_EDGES - 1)
+  // and within 40 periods of t_req, on the reference's code and, noiseless, on the nearest code
+  // at the model's e0. req falls once it has been high over drop_after edges, the request's
+  // included, at the time into the cycle it rose at or 1 ns after the edge if that is later (0:
+  // req left as it is). Returns the code and the edges after the request's edge.
+  task automatic follow_request(input string what, input realtime t_req, input int drop_after,
+                                output logic [4:0] code, output int edges);
+    realtime t_edge, t_done, into;
+    string s;
+    @(posedge clk);
+    t_edge = $realtime;
+    into = t_req - (t_edge - PERIOD);  // the request's time after the edge before it
+    #1;
+    if (cal_en !== 1'b1 || cal_done !== 1'b0) begin
+      $sformat(s, "%s: the first p1b edge after the request (%.1f ns after it): cal_en %b cal_done %b",
+               what, t_edge - t_req, cal_en, cal_done);
+      miss(s);
+    end
+    edges = 0;
+    t_done = t_edge;
+    while (cal_done !== 1'b1 && edges < MAX_EDGES) begin
+      if (drop_after > 0 && edges == drop_after - 1) begin
+        if (into > 1.0) #(into - 1.0);
+        req = 1'b0;
+      end
+      @(posedge clk);
+      t_done = $realtime;
+      #1 edges++;
+    end
+    if (drop_after > 0) req = 1'b0;                      // a search that ended early: req falls now
+    code = trim;
+    if (edges != SEARCH_EDGES - 1) begin
+      $sformat(s, "%s: cal_done %0d edges after the request's edge (39 expected)", what, edges);
+      miss(s);
+    end
+    if (t_done - t_req > SEARCH_EDGES * PERIOD) begin
+      $sformat(s, "%s: cal_done %.1f ns after the request (at most %.1f)", what, t_done - t_req,
+               SEARCH_EDGES * PERIOD);
+      miss(s);
+    end
+    if (code !== r_code || !r_done) begin
+      $sformat(s, "%s: code %0d, the reference's %0d (done %b)", what, code, r_code, r_done);
+      miss(s);
+    end
+    if (abs_r(model.trimmed_error(code)) > best_error() + TIE_TOL) begin
+      $sformat(s, "%s: code %0d leaves %.3f nA, the nearest code leaves %.3f nA", what, code,
+               model.trimmed_error(code) * 1e9, best_error() * 1e9);
+      miss(s);
+    end
+  endtask
+
+  // raises req at a time into the 40 ns cycle (p1b rises at 10 ns) after a finished power-up,
+  // with a new untrimmed error from then on; req is high over three edges
+  task automatic request_in_phase(input string name, input real at_ns, input string phases,
+                                  input real e0_before, input real e0_after);
+    logic [4:0] code_before, code;
+    int edges;
+    realtime t_req, t_done;
+    string s;
+    case_begin(name);
+    ref_on = 1'b1;
+    powered_up(e0_before, 3, code_before);
+    @(posedge clk);                                      // 10 ns into a cycle
+    #(at_ns > 10.0 ? at_ns - 10.0 : at_ns + 30.0);
+    if (cal_en !== 1'b0 || cal_done !== 1'b1) miss("before the request: not done");
+    model.e0 = e0_after;
+    req = 1'b1;
+    t_req = $realtime;
+    follow_request("request", t_req, 3, code, edges);
+    t_done = $realtime - 1.0;
+    check_hold(code, 20);
+    ref_on = 1'b0;
+    $sformat(s, "req rising %.1f ns into the cycle (%0s), %.1f ns before the p1b edge that sees it; code %0d at e0 %.1f nA, then %0d at %.1f nA, cal_done %0d edges after the request's edge and %.1f ns after the request, held 20 edges",
+             at_ns, phases, (at_ns < 10.0 ? 10.0 : 50.0) - at_ns, code_before, e0_before * 1e9,
+             code, e0_after * 1e9, edges, t_done - t_req);
+    case_end(s);
+  endtask
+
+  // requests in a search: one after the 6th edge of a power-up (in the bit trials), one after the
+  // 35th edge of the search it starts (in the tracking trials, and past the edge at which the
+  // power-up search would have ended); each starts it afresh, cal_done comes only 39 edges after
+  // the last request's edge, and cal_en stays high throughout
+  task automatic request_in_search(input string name, input real e0_a, input real e0_b,
+                                   input real e0_c);
+    logic [4:0] code;
+    int edges, first_edges;
+    realtime t_req;
+    string s;
+    case_begin(name);
+    ref_on = 1'b1;
+    model.e0 = e0_a;
+    reset_and_release();
+    repeat (6) @(posedge clk);
+    @(negedge mclk);                                     // 35 ns into the cycle
+    model.e0 = e0_b;
+    req = 1'b1;
+    t_req = $realtime;
+    // the first request: followed for 35 edges (req high over 3), then the second
+    for (int k = 1; k <= 35; k++) begin
+      if (k == 4) begin
+        @(negedge mclk);
+        req = 1'b0;
+      end
+      @(posedge clk);
+      #1;
+      if (cal_en !== 1'b1 || cal_done !== 1'b0) begin
+        $sformat(s, "edge %0d after the request in the bit trials: cal_en %b cal_done %b", k,
+                 cal_en, cal_done);
+        miss(s);
+      end
+    end
+    first_edges = r_edge;
+    @(negedge mclk);
+    model.e0 = e0_c;
+    req = 1'b1;
+    t_req = $realtime;
+    follow_request("request in the tracking trials", t_req, 3, code, edges);
+    check_hold(code, 10);
+    if (r_starts != 2) begin
+      $sformat(s, "the reference saw %0d requests, 2 expected", r_starts);
+      miss(s);
+    end
+    ref_on = 1'b0;
+    $sformat(s, "request 6 edges into the power-up search (e0 %.1f to %.1f nA), the reference restarted it and reached its edge %0d, then a request in its tracking trials (e0 %.1f nA): cal_done %0d edges after that request's edge, code %0d",
+             e0_a * 1e9, e0_b * 1e9, first_edges, e0_c * 1e9, edges, code);
+    case_end(s);
+  endtask
+
+  // a request in reset: a pulse over one edge in reset, then req high again in reset and held
+  // through release and 60 edges of hold; the power-up search runs once, 40 edges from release
+  task automatic request_in_reset(input string name, input real e0);
+    logic [4:0] code;
+    int edges;
+    string s;
+    case_begin(name);
+    ref_on = 1'b1;
+    model.e0 = e0;
+    @(negedge mclk);
+    rst_n = 1'b0;
+    @(negedge clk);
+    req = 1'b1;                                          // a pulse over one edge in reset
+    @(negedge clk);
+    req = 1'b0;
+    #1 check_reset_state("request pulse in reset");
+    @(negedge clk);
+    req = 1'b1;                                          // high again, held through release
+    @(negedge mclk);
+    check_reset_state("request high in reset");
+    rst_n = 1'b1;
+    run_to_done(code, edges);
+    if (edges != SEARCH_EDGES) begin
+      $sformat(s, "cal_done %0d edges after release (40 expected)", edges);
+      miss(s);
+    end
+    if (abs_r(model.trimmed_error(code)) > best_error() + TIE_TOL) begin
+      $sformat(s, "code %0d leaves %.3f nA, the nearest code leaves %.3f nA", code,
+               model.trimmed_error(code) * 1e9, best_error() * 1e9);
+      miss(s);
+    end
+    check_hold(code, 60);
+    @(negedge mclk);
+    req = 1'b0;
+    check_hold(code, 5);
+    if (r_starts != 0) begin
+      $sformat(s, "the reference saw %0d requests, none expected", r_starts);
+      miss(s);
+    end
+    ref_on = 1'b0;
+    $sformat(s, "req pulsed over one edge in reset, then high in reset and held 100 edges past release: one power-up search, cal_done %0d edges after release, code %0d at e0 %.1f nA, held 65 edges",
+             edges, code, e0 * 1e9);
+    case_end(s);
+  endtask
+
+  // a request held high for 200 edges after a finished power-up: one search, then the code held
+  // while req stays high; after req falls a new rising edge starts a search again
+  task automatic request_held_high(input string name, input real e0_before, input real e0_held,
+                                   input real e0_again);
+    logic [4:0] code_before, code_held, code_again;
+    int edges_held, edges_again;
+    realtime t_req;
+    string s;
+    case_begin(name);
+    ref_on = 1'b1;
+    powered_up(e0_before, 3, code_before);
+    @(negedge mclk);
+    model.e0 = e0_held;
+    req = 1'b1;
+    t_req = $realtime;
+    follow_request("request held high", t_req, 0, code_held, edges_held);
+    model.e0 = e0_before;                                // a search that started again would move
+    check_hold(code_held, 150);
+    @(negedge mclk);
+    req = 1'b0;
+    check_hold(code_held, 5);
+    @(negedge mclk);
+    model.e0 = e0_again;
+    req = 1'b1;
+    t_req = $realtime;
+    follow_request("request after req fell", t_req, 3, code_again, edges_again);
+    check_hold(code_again, 5);
+    if (r_starts != 2) begin
+      $sformat(s, "the reference saw %0d requests, 2 expected", r_starts);
+      miss(s);
+    end
+    ref_on = 1'b0;
+    $sformat(s, "req high 190 edges from 15 ns before an edge: one search (cal_done %0d edges after the request's edge, code %0d to %0d), the code held 150 edges with req high though the untrimmed error moved back; req low over 5 edges, then a new request: code %0d after %0d edges",
+             edges_held, code_before, code_held, code_again, edges_again);
+    case_end(s);
+  endtask
+
+  // a request rising as cal_done rises: 1 ns before the power-up search's 40th edge (that edge
+  // sees it: cal_done does not rise, the search restarts) and 1 ns after it (cal_done rises, the
+  // next edge sees the request and clears it); each search ends within 40 periods of its request
+  task automatic request_as_done_rises(input string name, input real e0_a, input real e0_b);
+    logic [4:0] code_before, code_after;
+    int edges_before, edges_after;
+    realtime t_req;
+    string s;
+    case_begin(name);
+    ref_on = 1'b1;
+    model.e0 = e0_a;
+    reset_and_release();
+    repeat (SEARCH_EDGES - 1) @(posedge clk);
+    #(PERIOD - 1.0);
+    model.e0 = e0_b;
+    req = 1'b1;
+    t_req = $realtime;
+    follow_request("request 1 ns before the edge that would raise cal_done", t_req, 3,
+                   code_before, edges_before);
+    check_hold(code_before, 5);
+    model.e0 = e0_a;
+    reset_and_release();
+    repeat (SEARCH_EDGES) @(posedge clk);
+    #1;
+    if (cal_done !== 1'b1) miss("power-up search not done at its 40th edge");
+    model.e0 = e0_b;
+    req = 1'b1;
+    t_req = $realtime;
+    follow_request("request 1 ns after the edge that raised cal_done", t_req, 3, code_after,
+                   edges_after);
+    check_hold(code_after, 5);
+    ref_on = 1'b0;
+    $sformat(s, "req 1 ns before the 40th edge: cal_done %0d edges after it, code %0d; req 1 ns after it (the next edge sees it): cal_done %0d edges after that edge, code %0d (e0 %.1f to %.1f nA)",
+             edges_before, code_before, edges_after, code_after, e0_a * 1e9, e0_b * 1e9);
+    case_end(s);
+  endtask
+
+  // after cal_done, a 5 ns pulse between two edges (no edge sees it: nothing starts), then a
+  // one-cycle pulse from 15 ns after an edge to 15 ns after the next (one edge sees it: one search)
+  task automatic request_pulse(input string name, input real e0_before, input real e0_after);
+    logic [4:0] code_before, code;
+    int edges;
+    realtime t_req;
+    string s;
+    case_begin(name);
+    ref_on = 1'b1;
+    powered_up(e0_before, 3, code_before);
+    model.e0 = e0_after;
+    @(posedge clk);
+    #15 req = 1'b1;
+    #5 req = 1'b0;
+    check_hold(code_before, 10);
+    @(posedge clk);
+    #15 req = 1'b1;
+    t_req = $realtime;
+    #40 req = 1'b0;
+    // the edge 25 ns after the rise saw it: edges counted after that one
+    #1;
+    if (cal_en !== 1'b1 || cal_done !== 1'b0) miss("the edge within the one-cycle pulse: no search");
+    edges = 0;
+    while (cal_done !== 1'b1 && edges < MAX_EDGES) begin
+      @(posedge clk);
+      #1 edges++;
+    end
+    code = trim;
+    if (edges != SEARCH_EDGES - 1) begin
+      $sformat(s, "cal_done %0d edges after the pulse's edge (39 expected)", edges);
+      miss(s);
+    end
+    if ($realtime - 1.0 - t_req > SEARCH_EDGES * PERIOD) begin
+      $sformat(s, "cal_done %.1f ns after the pulse rose", $realtime - 1.0 - t_req);
+      miss(s);
+    end
+    if (code !== r_code || abs_r(model.trimmed_error(code)) > best_error() + TIE_TOL) begin
+      $sformat(s, "code %0d, the reference's %0d, the nearest leaves %.3f nA", code, r_code,
+               best_error() * 1e9);
+      miss(s);
+    end
+    check_hold(code, 20);
+    if (r_starts != 1) begin
+      $sformat(s, "the reference saw %0d requests, 1 expected", r_starts);
+      miss(s);
+    end
+    ref_on = 1'b0;
+    $sformat(s, "a 5 ns pulse between edges: code %0d held 10 edges; a 40 ns pulse over one edge: one search, cal_done %0d edges after that edge, code %0d (e0 %.1f to %.1f nA), held 20 edges",
+             code_before, edges, code, e0_before * 1e9, e0_after * 1e9);
+    case_end(s);
+  endtask
+
   // MAIN
   string params_file;
   real   lo, hi, e0, err, worst_in_window;
@@ -547,6 +899,23 @@ module tb_logic;
     tracking_noise("tracking_noise_window", 1, 80e-9 / $sqrt(2.0), 400, lo, hi);
     tracking_noise("tracking_noise_low_end", 2, 1e-6 / $sqrt(2.0), 100, lo - 1e-6, lo + 1e-6);
     tracking_noise("tracking_noise_high_end", 3, 1e-6 / $sqrt(2.0), 100, hi - 1e-6, hi + 1e-6);
+
+    // 6. Recalibration requests: after a finished power-up, req rising at seven times into the
+    // cycle; requests in the bit trials and in the tracking trials; in reset; held high; as
+    // cal_done rises; a pulse between edges and a one-cycle pulse.
+    request_in_phase("req_at_2ns", 2.0, "p1 and p1a high", -1.2e-6, 2.3e-6);
+    request_in_phase("req_at_5ns", 5.0, "p1 and p1a high", 0.4e-6, -3.1e-6);
+    request_in_phase("req_at_9p9ns", 9.9, "p1 high, 100 ps before p1b rises", 3.6e-6, -0.2e-6);
+    request_in_phase("req_at_10p1ns", 10.1, "p1 and p1b high, 100 ps after p1b rose", -2.7e-6,
+                     1.1e-6);
+    request_in_phase("req_at_15ns", 15.0, "p1 and p1b high", 1.9e-6, -1.6e-6);
+    request_in_phase("req_at_25ns", 25.0, "p2 high", -3.4e-6, 3.3e-6);
+    request_in_phase("req_at_35ns", 35.0, "p2 high", 0.9e-6, 0.0);
+    request_in_search("req_in_search", 2.3e-6, -1.7e-6, 0.6e-6);
+    request_in_reset("req_in_reset", -0.9e-6);
+    request_held_high("req_held_high", 1.4e-6, -2.2e-6, 2.8e-6);
+    request_as_done_rises("req_as_done_rises", -1.9e-6, 3.1e-6);
+    request_pulse("req_pulse_one_cycle", 2.6e-6, -0.7e-6);
 
     $display("tb_logic: %0d cases", cases);
     $display("failures = %0d", failures);
