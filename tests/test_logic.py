@@ -1,6 +1,7 @@
 """Tests of the logic benches' runner (tests/logic/run_logic.py): its log parsers, a missing tool
 or file, a failing simulation, the reset test on an RTL whose reset misses a flop, and the logic
-fault (tests/faults/logic_mean_before_last.patch) caught by the logic bench."""
+faults (tests/faults/logic_mean_before_last.patch, logic_req_ignored_in_search.patch) caught by
+the logic bench."""
 import shutil
 import subprocess
 import sys
@@ -171,13 +172,17 @@ def test_reset_bench_sees_a_flop_left_out_of_reset(tmp_path):
     assert all(line.endswith(" 1 unknown bits") for line in report[:-4])
 
 
-def test_logic_fault_is_caught(tmp_path):
-    """The deliberate test bug of tests/faults/logic_mean_before_last.patch fails the bench."""
+@pytest.mark.parametrize("fault,case", [
+    ("logic_mean_before_last", "sweep_nearest_code"),
+    ("logic_req_ignored_in_search", "req_in_search"),
+])
+def test_logic_fault_is_caught(fault, case, tmp_path):
+    """The deliberate test bugs of tests/faults/logic_*.patch fail the bench."""
     root = copy_root(tmp_path)
-    patch = ROOT / "tests/faults/logic_mean_before_last.patch"
+    patch = ROOT / f"tests/faults/{fault}.patch"
     subprocess.run([tool("patch"), "-p1", "-i", str(patch)], cwd=root, check=True,
                    capture_output=True)
     figure, report = run_logic.run("logic", root=root, out=tmp_path / "out")
     failures = int(figure.split("=")[1])
     assert failures > 0
-    assert any(line.startswith("CASE sweep_nearest_code FAIL") for line in report)
+    assert any(line.startswith(f"CASE {case} FAIL") for line in report)
