@@ -23,6 +23,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtn_1 -pin Q [get_ports cmp]
 # rst_n: the user's reset logic, taken as a buf_2.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
+# req: the user's logic, taken as a buf_2 as for rst_n.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports req]
 # trim[i]: one inv_1 and one switch gate in s2i_dac plus the wire, 10 fF.
 set_load 0.010 [get_ports {trim[*]}]
 # cal_en: ten kit-cell inputs and four device gates in s2i_cmp and s2i_drv plus the wire, 40 fF.
@@ -39,6 +41,16 @@ set outside [at_mean_arrival clk]
 # phase edges. cmp is then steady from 28 ns after one p1b rise to 28 ns after the next.
 set_input_delay {*}$outside -max [expr {0.80 * $clk_period}] [get_ports cmp]
 set_input_delay {*}$outside -min [expr {0.70 * $clk_period}] [get_ports cmp]
+
+# INPUT: req
+# The recalibration request comes from the user's logic on p1b, the clock that cal_done goes to.
+# Its rising edge, seen at p1b's rise, loads the step, the flags and the tracking registers at
+# once (rtl/s2i_cal.sv, REQUEST), so it is timed against the clock, not bounded as rst_n is; a
+# request with no relation to p1b must pass the user's synchroniser first. -max 80 % (32 ns)
+# after p1b's rise as for cmp, which leaves the block the 8 ns that each output has. -min 0: a
+# register of the user's logic on p1b, its clock-to-Q not counted.
+set_input_delay {*}$outside -max [expr {0.80 * $clk_period}] [get_ports req]
+set_input_delay {*}$outside -min 0.0 [get_ports req]
 
 # OUTPUTS: trim[4:0], cal_en, cal_done
 # A new code must reach the trim DAC by p1b's fall (19.0 ns, 9 ns after the edge) so that the DAC
