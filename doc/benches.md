@@ -66,10 +66,26 @@ fixed.
 | cmp_stuck_high, cmp_stuck_low | code 0 and code 31 at edge 40, cal_en low, the code held 50 edges with cmp stuck and 50 with it toggling |
 | tracking_noise_window, tracking_noise_low_end, tracking_noise_high_end | seeded model noise (seeds 1, 2, 3): 400 power-ups over the window at 80 nA per decision, 100 at 1 uA near each end (positions 32 and 0 tried about 1100 times each); every edge against the reference, the final code against the floor of the mean of the 32 positions the bench recorded |
 
-`logic_reset` (row logic_reset, tests/logic/tb_reset.sv) starts clk, rst_n and cmp at x, pulls
-rst_n low, and counts the X or Z bits of trim, cal_en and cal_done at twelve points: in reset with
-clk and cmp unknown, after three p1b edges in reset, and after the first six edges after release
-with cmp known (`unknown_outputs = N`).
+Twelve cases check the recalibration request, with a new untrimmed error at each request and the
+reference's request rule (a rising edge of req at a p1b edge starts the search afresh there, the
+code kept over the two wake-up edges) on every edge: req_at_2ns, req_at_5ns, req_at_9p9ns,
+req_at_10p1ns, req_at_15ns, req_at_25ns and req_at_35ns raise req at that time into the cycle
+after a finished power-up (cal_en at the first p1b edge after it, cal_done 39 edges later and
+within 40 periods of the request, the reference's and the nearest code); req_in_search requests
+in the bit trials and again in the tracking trials (each restarts the search); req_in_reset
+pulses req in reset and holds it high through release (one power-up search, 40 edges);
+req_held_high holds it 190 edges (one search, then the code held) and requests again after it
+falls; req_as_done_rises raises it 1 ns before and 1 ns after the edge that raises cal_done;
+req_pulse_one_cycle sends a 5 ns pulse between edges (nothing starts) and a one-cycle pulse (one
+search). At commit 8d7702c the bench gave failures = 0 over 25 cases in 19.8 s; the fault
+tests/faults/logic_req_ignored_in_search.patch (a request a search in progress ignores) fails
+req_in_search and req_as_done_rises, and logic_mean_before_last fails 19 of the 25.
+
+`logic_reset` (row logic_reset, tests/logic/tb_reset.sv) starts clk, rst_n, cmp and req at x,
+pulls rst_n low, and counts the X or Z bits of trim, cal_en and cal_done at seventeen points: in
+reset with clk, cmp and req unknown, after three p1b edges in reset, after the first six edges
+after release with cmp known, at the search's end, and around a request after it
+(`unknown_outputs = N`).
 
 `signoff sim signoff/s2i_sh.toml logic --out build/logic` and `... logic_reset --out
 build/logic_reset` at commit f0026a5 gave failures = 0 (13 cases, all PASS) in 17.7 s wall, and
