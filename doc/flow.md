@@ -23,14 +23,16 @@ step before it needs it.
   delay of 80 % (32 ns) max, so each reaches the analog blocks 8 ns after the edge, before p1b
   falls and the output phase begins, and 0 min. rst_n is asynchronous, and its release is
   bounded to 10 ns at every register (set_max_delay with its hold check removed, reasons in the
-  SDC). Drivers are the comparator's dfrtn_1 on cmp, clkbuf_4 on clk and buf_2 on rst_n. Loads
-  are 10 fF on trim and cal_done and 40 fF on cal_en (the inputs it drives in s2i_cmp and
-  s2i_drv).
+  SDC). req, the recalibration request, comes from the user's logic on p1b and is timed against
+  the clock: 80 % (32 ns) max and 0 min (a request unrelated to p1b needs the user's
+  synchroniser). Drivers are the comparator's dfrtn_1 on cmp, clkbuf_4 on clk and buf_2 on rst_n
+  and req. Loads are 10 fF on trim and cal_done and 40 fF on cal_en (the inputs it drives in
+  s2i_cmp and s2i_drv).
 - Port delays count from the built tree's mean clock arrival (/opt/signoff/sdc.tcl). The tree's
   own repair is skipped (SKIP_CTS_REPAIR_TIMING = 1), and flow/post_cts.tcl sources the SDC again
   with the tree built, then repairs timing and legalises.
-- Floorplan: die 80 x 80 um, core 70 x 70 um. Synthesis gives 211 cells (30 registers,
-  2040 um2), and the routed block is at 51 % utilisation with its clock and hold buffers.
+- Floorplan: die 80 x 80 um, core 70 x 70 um. Synthesis gives 222 cells (31 registers,
+  2058 um2), and the routed block is at 52 % utilisation with its clock and hold buffers.
 - Figures: flow/final_slack.tcl (POST_FINAL_REPORT_TCL) writes each corner's worst setup and
   hold slack on the final database into reports/.../6_corner_slack.rpt. The script prints the
   worst of the two corners, checked against the final report's own worst slack
@@ -40,19 +42,20 @@ step before it needs it.
 
 ## Figures
 
-`signoff sim signoff/s2i_sh.toml flow --out build/flow_sim` at commits ce3b9d4 and fb7ce9e (the
-same figures both times), two OpenROAD threads, 95-123 s of wall time:
+make flow on commit f96fe7f, two OpenROAD threads, 137 s of wall time:
 
 | figure | slow | fast | printed |
 |---|---|---|---|
-| setup slack (cmp to trim[0] at slow) | 4.129 ns | 6.800 ns | setup_slack_ns = 4.1292 |
-| hold slack (sum[6] to itself at fast) | 0.775 ns | 0.091 ns | hold_slack_ns = 0.0912 |
+| setup slack (req to trim[0] at slow) | 2.751 ns | 6.433 ns | setup_slack_ns = 2.7507 |
+| hold slack (sum[6] to itself at fast) | 0.762 ns | 0.091 ns | hold_slack_ns = 0.0907 |
 | detailed-route violations | | | route_violations = 0 (antenna: 0 nets) |
 
-The worst register-to-register setup path has 31 ns of slack. The setup figure is the cmp input,
-which arrives 32 ns into the cycle. Not done: LVS and a GDS DRC of the routed block (the flow's
-`make lvs` fails as installed), timing by signoff's own extraction (the rows are judged on the
-flow's figures), and power.
+The worst register-to-register setup path has 30.6 ns of slack. The setup figure is the req
+input, which arrives 32 ns into the cycle and passes a delay cell of the hold repair (1.13 ns at
+slow) and the input buffer before the request's fan-out to the search's registers; before req,
+at commits ce3b9d4 and fb7ce9e, the cmp input set it at 4.129 ns. Not done: LVS and a GDS DRC of
+the routed block (the flow's `make lvs` fails as installed), timing by signoff's own extraction
+(the rows are judged on the flow's figures), and power.
 
 The picture is the flow's own final routing image (reports/.../final_routing.webp.png of that
 run), reduced to 600 pixels with ImageMagick.
