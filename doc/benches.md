@@ -22,15 +22,19 @@ have 0.5 ohm in series and the ground 0.05 ohm. Currents are read at the pins th
 | noise | benches/noise.sp | the held noise estimated from .noise in two static phases (frozen part and hold part) | held_noise |
 | cmp_stab | benches/cmp_stab.sp | the comparator's TIA loop gain by its return ratio | comparator_stability |
 | startup | benches/startup.sp | supply and pin currents ramped from zero in 1 us, clocks low, search in reset, 30 us | bias_startup |
-| drift | benches/drift.sp | held output at code 16 at the corner, with the supply moved 90 mV and the temperature 10 K into the range | trim_drift_supply, trim_drift_temp, recal_supply_step, recal_temp_step |
+| drift | benches/drift.sp | held output at code 16 at the corner, with the supply moved 90 mV and the temperature 10 K into the range, then at -40, 27 and 85 C | trim_drift_supply, trim_drift_temp, recal_supply_step, recal_temp_step, trim_drift_temp_range |
+| supply | benches/supply.sp | the search at the corner's supply, then both rails moved to the nearer supply end and to the far one (0.5 us ramps, each read 2 us later, code held), then a request at the far end and the held output after its search | dc_error_supply_range, supply_move, recal_cycles, dc_error_recal |
+| step | benches/step.sp | 50 uA input steps in both directions with the clocks running; samples n+1 to n+4 against the steady sample | step_residue |
+| casc_stab | benches/casc_stab.sp | the regulated NMOS cascode's loop gain by its return ratio in phase 2, at 25, 50 and 75 uA | cascode_stability |
 | cmp_threshold | benches/cmp_threshold.sp | the held output at the comparator's flip point against the reference, and the path difference | none (`signoff sim` only) |
 | model | model/model_bench.py | the model's fit from five transistor decks, its THD, SNDR and calibration statistics (model/README.md) | model_thd_agreement, model_sndr |
 | model_dac | model/model_bench.py --dac | benches/model_dac.sp and the fit of the DAC's bit weights | trim_lsb |
 | logic, logic_reset | tests/logic/run_logic.py | the search in Icarus (below) | logic_bench, logic_reset |
 | flow | flow/run_flow.py | the search through the OpenROAD flow (doc/flow.md) | flow_setup_slack, flow_hold_slack, flow_route_violations |
 
-The faults are patches applied to a copy: vbpc_one_unit (settling), dac_lsb_doubled (trim_lsb),
-logic_mean_before_last (logic_bench) and, in signoff/s2i_core.toml, layout_drain_via (LVS).
+The faults are patches applied to a copy: vbpc_one_unit (settling), cascode_long_unit
+(step_residue), dac_lsb_doubled (trim_lsb), logic_mean_before_last and
+logic_req_ignored_in_search (logic_bench) and, in signoff/s2i_core.toml, layout_drain_via (LVS).
 
 ## The whole bench and the search
 

@@ -65,8 +65,8 @@ a cycle and sets the trim code.
 | cal_en, trim4..trim0 | in | from s2i_cal: calibration in progress, trim code |
 | cmp | out | to s2i_cal: 1 when the output is above the reference |
 
-s2i_cal: clk (p1b), rst_n (asynchronous, active low), cmp in; trim[4:0], cal_en, cal_done out.
-Code 16 in reset.
+s2i_cal: clk (p1b), rst_n (asynchronous, active low), cmp, req (recalibration request, on p1b)
+in; trim[4:0], cal_en, cal_done out. Code 16 in reset.
 
 ## Timing
 
@@ -83,18 +83,47 @@ bias_startup). After release the search takes 40 cycles (1.6 us): three set-up c
 single-shot bit trials, then 32 up/down tracking trials whose mean is the final code; cal_done
 then rises and the code holds until the next reset. During calibration iout carries no sample.
 
-Recalibration: the trim cancels the error at the supply and temperature where it is made, and
-the code then holds while the error moves. With the cascode regulated, the local slopes at a fixed
-code are +29 / -67 / +16 nA per 100 mV and 0.0 / -6.5 / +6.6 nA per 10 K at tt / slow_cold /
-fast_hot (rows trim_drift_supply and trim_drift_temp, bench drift; 126 / 1 / 108 nA per 100 mV
-and -21 / -39 / -12 nA per 10 K before). The moves that use the 75 nA beside the half-LSB
-rounding are 111 mV (slow_cold) and 114 K (fast_hot) at the least (rows recal_supply_step and
-recal_temp_step), and over the whole supply range the held error stays within 200 nA at every
-corner (row dc_error_supply_range). Calibrate again, with a pulse on s2i_cal's rst_n, once the
-supply has moved by more than 100 mV or the temperature by more than 100 K since the last
-calibration. This rule rests on the three corners' local slopes; the rule for the worst part,
-with supply and temperature combined and the Monte Carlo residuals counted (design review R20),
-is not derived yet.
+Recalibration on request: a rising edge of s2i_cal's req, seen at a p1b edge, starts the same
+search afresh. That edge counts as the first after a release, so cal_done falls and rises again
+39 edges later: at most 40 cycles from a request set up before a p1b edge, the comparator's two
+wake-up cycles included (row recal_cycles: 40 / 40 / 40 at tt / slow_cold / fast_hot, bench
+supply, RECAL_RUN). A request during a search starts it again, so the search that ends is never
+older than the latest request; a request held high starts one search; reset overrides req, and a
+request already high at release is no edge. req comes from the user's logic on p1b (timed by the
+flow as an input like cmp); a request from another clock domain needs the user's synchroniser, since
+a request edge moves every register of the search at one edge. While the search runs, park the
+input at midscale (50 uA): iout carries no sample (cal_en steers phase 2 to the comparator; the
+supply bench reads 4 nA on iout in a cycle of the search at tt). The search is afresh rather than
+from the present code so that a recalibration is a power-up search in every respect: the model's
+calibration bench counts both, and its share of searches beyond 200 nA stands for each. In the
+supply bench a request at the far end of the supply range (1.98 V at tt and slow_cold, 1.62 V at
+fast_hot, after the held code had moved there) brings the held midscale error back to RECAL_ERR
+(row dc_error_recal, at most 200 nA).
+
+Rule for recalibrating: the trim cancels the error where it is made, and the code then holds
+while supply and temperature move. The rule keeps the worst part within 200 nA:
+
+| term | figure | from |
+|---|---|---|
+| worst calibrated residual | 157 nA | dc_error_mismatch, 40 Monte Carlo samples at slow_cold, -40 and 85 C (rounding, offsets and mismatch; the corners read 35-124 nA and the crossings 77-113 nA) |
+| room left for moves | 43 nA | 200 nA less the residual |
+| supply, worst slope | 0.67 nA/mV | drift bench at slow_cold: -67.4 nA per 100 mV up from 1.62 V (row trim_drift_supply; 0.29 and 0.16 nA/mV at tt and fast_hot); the supply bench's worst average over a whole move is 0.31 nA/mV (tt, 1.8 to 1.98 V: +55.6 nA) |
+| temperature, worst slope | 0.66 nA/K | drift bench at fast_hot: +6.58 nA per 10 K down from 85 C (row trim_drift_temp; 0.65 nA/K at slow_cold); over -40 to 85 C the held output moves at most 5.9 / 52.9 / 36.4 nA at tt / slow_cold / fast_hot (row trim_drift_temp_range, DRIFT_RUN) |
+| ibias against iref | 9.5 nA per nA of ibias | the output is 9.5 ibias less the held current, and iref only counts during the search |
+
+Request a calibration before 0.67 x |dV| + 0.66 x |dT| + 9.5 x |d ibias| reaches 43 nA, with dV
+in mV, dT in K and d ibias in nA, each counted from the last calibration. With ibias tracking
+iref within 100 ppm (1 nA, 9.5 nA at the output), the moves share 33.5 nA: 50 mV of supply alone,
+50 K of temperature alone, or 25 mV with 25 K. The slopes are the steepest of the three corners,
+local and over the range; the Monte Carlo samples' own slopes were not simulated. The case of
+design review R20 (49 mV with 14 K, ibias held) uses 42 nA of the 43 and stays within 200 nA. Decision noise is
+counted apart: the model's calibration bench leaves 2500 / 4750 / 12750 ppm of searches beyond
+200 nA at tt / slow_cold / fast_hot (open items).
+
+The iref pin during a search: the user's sink must hold its 50 uA with the pin at 0.37-0.50 V
+(whole, CI run of commit 33c76e6: 0.38-0.49 V over the three corners and the two crossings), and
+its output resistance must be at least 20 Mohm: the pin's shunt current (25 nA at 0.5 V) is
+trimmed in as an error, and the plan gives it 30 nA.
 
 ## Electrical characteristics
 
