@@ -287,8 +287,13 @@ follows, and stay open.
      - the rule derived from 200 nA less the worst calibrated residual, with supply and
        temperature moves combined, once R19 is fixed; a recalibration that the user can request
        without a reset
-     - the recalibration work that follows (not built yet)
-     - open
+     - supply bench: a request at the far end of the supply range (rows recal_cycles,
+       dc_error_recal); drift bench over -40 to 85 C (row trim_drift_temp_range); logic bench's
+       request cases and the fault logic_req_ignored_in_search; the datasheet's rule
+     - closed: the rule is derived for the worst part (157 nA Monte Carlo residual, 43 nA left,
+       0.67 nA/mV and 0.66 nA/K, 9.5 times ibias's move), and R20's case uses 42 nA of the 43;
+       a request ends in 40 cycles and reads 106 / 129 / 120 nA back at tt / slow_cold /
+       fast_hot (`signoff sim ... supply --samples 0` on commit f5f5e3f)
    * - R21
      - a full-scale step is not settled in the next sample. The model's fit reads k_prev 0.28 /
        0.92 / 0.37 % at tt / slow_cold / fast_hot (model bench, CI 61956e2), so the first sample

@@ -83,22 +83,23 @@ bias_startup). After release the search takes 40 cycles (1.6 us): three set-up c
 single-shot bit trials, then 32 up/down tracking trials whose mean is the final code; cal_done
 then rises and the code holds until the next reset. During calibration iout carries no sample.
 
-Recalibration on request: a rising edge of s2i_cal's req, seen at a p1b edge, starts the same
-search afresh. That edge counts as the first after a release, so cal_done falls and rises again
-39 edges later: at most 40 cycles from a request set up before a p1b edge, the comparator's two
-wake-up cycles included (row recal_cycles: 40 / 40 / 40 at tt / slow_cold / fast_hot, bench
-supply, RECAL_RUN). A request during a search starts it again, so the search that ends is never
-older than the latest request; a request held high starts one search; reset overrides req, and a
-request already high at release is no edge. req comes from the user's logic on p1b (timed by the
-flow as an input like cmp); a request from another clock domain needs the user's synchroniser, since
-a request edge moves every register of the search at one edge. While the search runs, park the
-input at midscale (50 uA): iout carries no sample (cal_en steers phase 2 to the comparator; the
-supply bench reads 4 nA on iout in a cycle of the search at tt). The search is afresh rather than
-from the present code so that a recalibration is a power-up search in every respect: the model's
-calibration bench counts both, and its share of searches beyond 200 nA stands for each. In the
-supply bench a request at the far end of the supply range (1.98 V at tt and slow_cold, 1.62 V at
-fast_hot, after the held code had moved there) brings the held midscale error back to RECAL_ERR
-(row dc_error_recal, at most 200 nA).
+Recalibration on request: a rising edge of s2i_cal's req, seen at a p1b edge, starts the same search
+afresh. That edge counts as the first after a release, so cal_done falls and rises again 39 edges
+later: at most 40 cycles from a request set up before a p1b edge, the comparator's two wake-up
+cycles included (row recal_cycles: 40 / 40 / 40 at tt / slow_cold / fast_hot, bench supply, `signoff
+sim ... supply --samples 0` at each corner on commit f5f5e3f). A request during a search starts it
+again, so the search that ends is never older than the latest request; a request held high starts
+one search; reset overrides req, and a request already high at release is no edge. req comes from
+the user's logic on p1b (timed by the flow as an input like cmp); a request from another clock
+domain needs the user's synchroniser, since a request edge moves every register of the search at one
+edge. While the search runs, park the input at midscale (50 uA): iout carries no sample (cal_en
+steers phase 2 to the comparator; the supply bench reads 4 nA on iout in a cycle of the search at
+tt). The search is afresh rather than from the present code so that a recalibration is a power-up
+search in every respect: the model's calibration bench counts both, and its share of searches beyond
+200 nA stands for each. In the supply bench a request at the far end of the supply range (1.98 V at
+tt and slow_cold, 1.62 V at fast_hot, read there at the power-up code first) brings the held
+midscale error back to -106 / +129 / +120 nA at tt / slow_cold / fast_hot (row dc_error_recal, at
+most 200 nA).
 
 Rule for recalibrating: the trim cancels the error where it is made, and the code then holds
 while supply and temperature move. The rule keeps the worst part within 200 nA:
@@ -108,7 +109,7 @@ while supply and temperature move. The rule keeps the worst part within 200 nA:
 | worst calibrated residual | 157 nA | dc_error_mismatch, 40 Monte Carlo samples at slow_cold, -40 and 85 C (rounding, offsets and mismatch; the corners read 35-124 nA and the crossings 77-113 nA) |
 | room left for moves | 43 nA | 200 nA less the residual |
 | supply, worst slope | 0.67 nA/mV | drift bench at slow_cold: -67.4 nA per 100 mV up from 1.62 V (row trim_drift_supply; 0.29 and 0.16 nA/mV at tt and fast_hot); the supply bench's worst average over a whole move is 0.31 nA/mV (tt, 1.8 to 1.98 V: +55.6 nA) |
-| temperature, worst slope | 0.66 nA/K | drift bench at fast_hot: +6.58 nA per 10 K down from 85 C (row trim_drift_temp; 0.65 nA/K at slow_cold); over -40 to 85 C the held output moves at most 5.9 / 52.9 / 36.4 nA at tt / slow_cold / fast_hot (row trim_drift_temp_range, DRIFT_RUN) |
+| temperature, worst slope | 0.66 nA/K | drift bench at fast_hot: +6.58 nA per 10 K down from 85 C (row trim_drift_temp; 0.65 nA/K at slow_cold); over -40 to 85 C the held output moves at most 5.9 / 52.9 / 36.4 nA at tt / slow_cold / fast_hot (row trim_drift_temp_range, `signoff sim ... drift --samples 0` at each corner on commit f5f5e3f) |
 | ibias against iref | 9.5 nA per nA of ibias | the output is 9.5 ibias less the held current, and iref only counts during the search |
 
 Request a calibration before 0.67 x |dV| + 0.66 x |dT| + 9.5 x |d ibias| reaches 43 nA, with dV
