@@ -37,6 +37,7 @@ Verilator. The memory core s2i_core is drawn by layout/s2i_core.py and simulated
 | ibias | current in | 10 uA into the pin |
 | p1, p1a, p1b, p2 | clock in | phases, 40 ns period (table below) |
 | cal_en | in | high during calibration (from s2i_cal) |
+| req (s2i_cal) | in | rising edge on p1b: recalibrate (40 cycles; park iin at 50 uA meanwhile) |
 | trim4..trim0 | in | trim code (from s2i_cal) |
 | cmp | out | 1: output above the reference (to s2i_cal) |
 
@@ -48,7 +49,7 @@ Verilator. The memory core s2i_core is drawn by layout/s2i_core.py and simulated
 | p2 | 20.5 | 39.5 | output to iout, or to C during calibration; out-dump on its complement |
 
 s2i_cal must be held in reset for at least 10 us from the start of the supply ramp. The datasheet
-gives the rule for calibrating again once the supply or the temperature has moved.
+gives the rule for requesting a calibration (req) once the supply or the temperature has moved.
 
 ## Results
 
