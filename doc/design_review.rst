@@ -168,8 +168,9 @@ Runs named here:
      - major
      - budget in wall minutes from one-thread times measured where CI runs
      - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
-     - open: 42 min 9 s on eight cores, over the aim of 30, with about 218 one-thread minutes
-       of benches (CI 46b5e02; README, Run times; signoff/pending, ci_time). Before the supply,
+     - open: 35 min 53 s on eight cores (CI 61536ea; 42 min 9 s for CI 46b5e02), over the aim
+       of 30, with about 226 one-thread minutes of benches (README, Run times; signoff/pending,
+       ci_time). Before the supply,
        step and cascode benches: 16 min 14 s, 13.4 minutes of it in the benches, one whole run
        103 s at tt on two ngspice threads beside two other simulations (CI 61956e2). The 40-cycle search had taken CI to 39 minutes (CI
        77b051b) until equal parallel units became one instance each (doc/failures.md, Bench
@@ -293,7 +294,7 @@ follows, and stay open.
      - closed: the rule is derived for the worst part (157 nA Monte Carlo residual, 43 nA left,
        0.67 nA/mV and 0.66 nA/K, 9.5 times ibias's move), and R20's case uses 42 nA of the 43;
        a request ends in 40 cycles and reads 106 / 129 / 120 nA back at tt / slow_cold /
-       fast_hot (`signoff sim ... supply --samples 0` on commit f5f5e3f)
+       fast_hot (CI 61536ea)
    * - R21
      - a full-scale step is not settled in the next sample. The model's fit reads k_prev 0.28 /
        0.92 / 0.37 % at tt / slow_cold / fast_hot (model bench, CI 61956e2), so the first sample

@@ -53,8 +53,8 @@ gives the rule for requesting a calibration (req) once the supply or the tempera
 
 ## Results
 
-The figures come from the CI run of commit 33c76e6 unless a row names another run; the CI run of
-46b5e02 gave every figure equal. Each was `.ci/run` on a clean clone, which runs `make test`, and
+The figures come from the CI run of commit 61536ea; that of 33c76e6 gave the same figures for every
+row both had, except the flow's (req added) and supply at fast_hot (its bench changed). Each was `.ci/run` on a clean clone, which runs `make test`, and
 both configurations ended SIGNOFF PASS. Every bench simulates the extracted core with the other
 blocks as schematics carrying their estimated wire loads, so signoff labels the rows "on the
 schematic". Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
@@ -75,16 +75,18 @@ schematic". Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast
 | model_thd_agreement (model bench) | at most 3 dB | 0.11 dB | 0.63 dB | 1.12 dB | met |
 | model_sndr (stretch, model bench) | at least 44 dB | 42.6 dB | 42.1 dB | 42.7 dB | missed, printed: the held noise |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | 4.13 ns, 0.091 ns, 0 | | | met |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | 2.75 ns, 0.091 ns, 0 | | | met |
 | bias_startup: start-up from a 1 us supply ramp | at most 10 us | 8.5 us | 7.8 us | 7.7 us | met |
 | dc_error_trimmed_slow_hot, dc_error_trimmed_fast_low_supply (ss and ff at 1.62 V, 85 C) | at most 200 nA | | 77.3 nA | 112.9 nA | met |
-| dc_error_supply_range: trimmed at the corner's supply, read at 1.62 and 1.98 V | at most 200 nA | 144.7 nA | 131.1 nA | 133.0 nA | met |
-| supply_move (stretch): the move between the supply's ends at the code found | at most 25 nA | 72.5 nA | 19.7 nA | 75.5 nA | missed, printed |
+| dc_error_supply_range: trimmed at the corner's supply, read at 1.62 and 1.98 V | at most 200 nA | 144.7 nA | 131.1 nA | 132.9 nA | met |
+| supply_move (stretch): the move between the supply's ends at the code found | at most 25 nA | 72.5 nA | 19.7 nA | 70.7 nA | missed, printed |
+| recal_cycles, dc_error_recal: a request at the far supply end | at most 40, 200 nA | 40, 106.0 nA | 40, 129.3 nA | 40, 120.3 nA | met |
 | step_residue: first held sample after a 50 uA step | at most 0.1 % | 0.023 % | 0.031 % | 0.050 % | met |
 | cascode_stability: the NMOS cascode's regulation loop | at least 45 deg | 76.0 deg | 79.1 deg | 78.1 deg | met |
 | gain_error_pct (stretch): from whole's 25 and 75 uA samples | at most 0.5 % | 0.35 % | 0.94 % | 0.18 % | missed, printed |
 | trim_lsb (the model's fit of the DAC's LSB, bench model_dac) | at most 260 nA | 249.7 nA | | | met |
 | trim_drift_supply, trim_drift_temp (stretch; bench drift, code held) | none | +29 nA/100 mV, 0 nA/10 K | -67 nA/100 mV, -6 nA/10 K | +16 nA/100 mV, +7 nA/10 K | printed |
+| trim_drift_temp_range (stretch): the move over -40 to 85 C at a fixed code | at most 75 nA | 5.9 nA | 52.9 nA | 36.4 nA | met |
 | core_settling (signoff/s2i_core.toml) | at most 0.1 % | 0.015 % | 0.085 % | 0.012 % | met |
 | s2i_core DRC, LVS, extraction, layout fault | zero errors, match | | | | SIGNOFF PASS; 2128 um2 |
 
@@ -121,30 +123,28 @@ four at once on the eight cores, wall time with netlisting (doc/benches.md, Run 
 |---|---|---|---|
 | whole (reset, 40-cycle search, 2080 ns) | 149 s | 45 (3 corners, 40 Monte Carlo samples, 2 crossing rows) | 112 min |
 | model (two lanes: the sine deck; model_dc, model_dac, cmp_threshold, noise) | 356 s wall, two threads | 3 | 36 min |
-| supply (7.6 us: search, two supply moves) | 556 s | 3 | 28 min |
+| supply (9.48 us: search, two supply moves, a request) | 556 s at 7.6 us (before the request) | 3 | 35 min (estimate, 1.25 times) |
 | sine | 320 s | 3 | 16 min |
 | settle | 60 s | 9 (3 corners in each configuration, 3 in its fault) | 9 min |
 | step | 52 s | 6 (3 corners, 3 in its fault) | 5.2 min |
 | flow (ORFS, two OpenROAD threads) | 210 s wall in CI | 1 | 3.5 min |
-| drift, model_dac | 56 s, 67 s | 3, 2 (1 in its fault) | 5 min |
+| drift, model_dac | 56 s before the temperature range, 67 s | 3, 2 (1 in its fault) | 6 min (estimate) |
 | casc_stab, noise, startup, cmp_stab | 24 s, 16 s, 13 s, 2 s | 3 each | 2.7 min |
 | logic, logic_reset, DRC, LVS, extraction | 34 s, under 1 s, 10 s | 1 each, + the logic and layout faults | 1 min |
-| all | | 89 | about 218 min of thread time |
+| all | | 90 | about 226 min of thread time |
 
-The CI run of commit 46b5e02 took 42 min 9 s on eight cores (every figure equal to 33c76e6's), 39
-min of it in `signoff run` of signoff/s2i_sh.toml: over the aim of 30 minutes (signoff/pending,
-ci_time). Eight copies of whole's tt deck run at once took 155-193 s each, two at once 128-131 s.
+The CI run of commit 61536ea took 35 min 53 s on eight cores, that of 46b5e02 42 min 9 s: over the
+aim of 30 minutes (signoff/pending, ci_time). Eight copies of whole's tt deck run at once took
+155-193 s each, two at once 128-131 s. The request and the temperature range added 1.9 us to each
+supply run and two 320 ns transients to each drift run (inside the CI run of 61536ea supply took
+738-794 s, drift 102-120 s).
 
 ## Documents
 
-- [doc/datasheet.md](doc/datasheet.md): every row with its figures, the curves, the untrimmed
-  error and noise splits, the comparator's threshold, the power-up and recalibration rules.
-- [doc/benches.md](doc/benches.md): how each bench works, the logic benches, the other make
-  targets, the run-time measurements and their history.
-- [model/README.md](model/README.md): the real-number model, the model bench and its figures,
-  the comparison of decision rules.
-- [doc/flow.md](doc/flow.md): the trim search through the OpenROAD flow, its figures and the
-  routed block.
+- [doc/datasheet.md](doc/datasheet.md): every row, the curves, the error splits, the rules.
+- [doc/benches.md](doc/benches.md): the benches, the other make targets, the run times.
+- [model/README.md](model/README.md): the real-number model and the model bench.
+- [doc/flow.md](doc/flow.md): the trim search through the OpenROAD flow.
 - [doc/crossings.md](doc/crossings.md): the crossings of the specification's ranges.
 - [doc/failures.md](doc/failures.md): the design failures, each with its cause and fix.
 - [doc/design_review.rst](doc/design_review.rst): the design review.

@@ -10,8 +10,9 @@ are schematics with estimated wire loads; the search is synthesisable SystemVeri
 kit's stock OpenROAD flow.
 
 Every figure below names its run. Unless a line says otherwise, it is from the CI run of commit
-33c76e6 (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
-signoff/s2i_sh.toml), simulated with the extracted core at three corners: tt (tt, 1.8 V, 27 C),
+61536ea (`.ci/run` on a clean clone: `signoff run` of signoff/s2i_core.toml and
+signoff/s2i_sh.toml; the CI run of 33c76e6 gave the same figures for every row both had, except
+the flow's, with req added, and supply at fast_hot, whose bench now moves the supply once there), simulated with the extracted core at three corners: tt (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 85 C).
 The run wrote its reports under build/signoff/NAME/ for each configuration. The core is cleared
 by DRC (KLayout and Magic) and LVS (netgen), and every bench simulates its capacitance-only
@@ -86,20 +87,19 @@ then rises and the code holds until the next reset. During calibration iout carr
 Recalibration on request: a rising edge of s2i_cal's req, seen at a p1b edge, starts the same search
 afresh. That edge counts as the first after a release, so cal_done falls and rises again 39 edges
 later: at most 40 cycles from a request set up before a p1b edge, the comparator's two wake-up
-cycles included (row recal_cycles: 40 / 40 / 40 at tt / slow_cold / fast_hot, bench supply, `signoff
-sim ... supply --samples 0` at each corner on commit f5f5e3f). A request during a search starts it
-again, so the search that ends is never older than the latest request; a request held high starts
-one search; reset overrides req, and a request already high at release is no edge. req comes from
-the user's logic on p1b (timed by the flow as an input like cmp); a request from another clock
-domain needs the user's synchroniser, since a request edge moves every register of the search at one
-edge. While the search runs, park the input at midscale (50 uA): iout carries no sample (cal_en
-steers phase 2 to the comparator; the supply bench reads 4 nA on iout in a cycle of the search at
-tt). The search is afresh rather than from the present code so that a recalibration is a power-up
-search in every respect: the model's calibration bench counts both, and its share of searches beyond
-200 nA stands for each. In the supply bench a request at the far end of the supply range (1.98 V at
-tt and slow_cold, 1.62 V at fast_hot, read there at the power-up code first) brings the held
-midscale error back to -106 / +129 / +120 nA at tt / slow_cold / fast_hot (row dc_error_recal, at
-most 200 nA).
+cycles included (row recal_cycles: 40 / 40 / 40 at tt / slow_cold / fast_hot, bench supply, CI run
+of commit 61536ea). A request during a search starts it again, so the search that ends is never
+older than the latest request; a request held high starts one search; reset overrides req, and a
+request already high at release is no edge. req comes from the user's logic on p1b (timed by the
+flow as an input like cmp); a request from another clock domain needs the user's synchroniser, since
+a request edge moves every register of the search at one edge. While the search runs, park the input
+at midscale (50 uA): iout carries no sample (cal_en steers phase 2 to the comparator; the supply
+bench reads 4 nA on iout in a cycle of the search at tt). The search is afresh rather than from the
+present code so that a recalibration is a power-up search in every respect: the model's calibration
+bench counts both, and its share of searches beyond 200 nA stands for each. In the supply bench a
+request at the far end of the supply range (1.98 V at tt and slow_cold, 1.62 V at fast_hot, read
+there at the power-up code first) brings the held midscale error back to -106 / +129 / +120 nA at tt
+/ slow_cold / fast_hot (row dc_error_recal, at most 200 nA).
 
 Rule for recalibrating: the trim cancels the error where it is made, and the code then holds
 while supply and temperature move. The rule keeps the worst part within 200 nA:
@@ -109,17 +109,17 @@ while supply and temperature move. The rule keeps the worst part within 200 nA:
 | worst calibrated residual | 157 nA | dc_error_mismatch, 40 Monte Carlo samples at slow_cold, -40 and 85 C (rounding, offsets and mismatch; the corners read 35-124 nA and the crossings 77-113 nA) |
 | room left for moves | 43 nA | 200 nA less the residual |
 | supply, worst slope | 0.67 nA/mV | drift bench at slow_cold: -67.4 nA per 100 mV up from 1.62 V (row trim_drift_supply; 0.29 and 0.16 nA/mV at tt and fast_hot); the supply bench's worst average over a whole move is 0.31 nA/mV (tt, 1.8 to 1.98 V: +55.6 nA) |
-| temperature, worst slope | 0.66 nA/K | drift bench at fast_hot: +6.58 nA per 10 K down from 85 C (row trim_drift_temp; 0.65 nA/K at slow_cold); over -40 to 85 C the held output moves at most 5.9 / 52.9 / 36.4 nA at tt / slow_cold / fast_hot (row trim_drift_temp_range, `signoff sim ... drift --samples 0` at each corner on commit f5f5e3f) |
+| temperature, worst slope | 0.66 nA/K | drift bench at fast_hot: +6.58 nA per 10 K down from 85 C (row trim_drift_temp; 0.65 nA/K at slow_cold); over -40 to 85 C the held output moves at most 5.9 / 52.9 / 36.4 nA at tt / slow_cold / fast_hot (row trim_drift_temp_range) |
 | ibias against iref | 9.5 nA per nA of ibias | the output is 9.5 ibias less the held current, and iref only counts during the search |
 
-Request a calibration before 0.67 x |dV| + 0.66 x |dT| + 9.5 x |d ibias| reaches 43 nA, with dV
-in mV, dT in K and d ibias in nA, each counted from the last calibration. With ibias tracking
-iref within 100 ppm (1 nA, 9.5 nA at the output), the moves share 33.5 nA: 50 mV of supply alone,
-50 K of temperature alone, or 25 mV with 25 K. The slopes are the steepest of the three corners,
-local and over the range; the Monte Carlo samples' own slopes were not simulated. The case of
-design review R20 (49 mV with 14 K, ibias held) uses 42 nA of the 43 and stays within 200 nA. Decision noise is
-counted apart: the model's calibration bench leaves 2500 / 4750 / 12750 ppm of searches beyond
-200 nA at tt / slow_cold / fast_hot (open items).
+Request a calibration before 0.67 x |dV| + 0.66 x |dT| + 9.5 x |d ibias| reaches 43 nA, with dV in
+mV, dT in K and d ibias in nA, each counted from the last calibration. With ibias tracking iref
+within 100 ppm (1 nA, 9.5 nA at the output), the moves share 33.5 nA: 50 mV of supply alone, 50 K of
+temperature alone, or 25 mV with 25 K. The slopes are the steepest of the three corners, local and
+over the range; the Monte Carlo samples' own slopes were not simulated. The case of design review
+R20 (49 mV with 14 K, ibias held) uses 42 nA of the 43 and stays within 200 nA. Decision noise is
+counted apart: the model's calibration bench leaves 2500 / 4750 / 12750 ppm of searches beyond 200
+nA at tt / slow_cold / fast_hot (open items).
 
 The iref pin during a search: the user's sink must hold its 50 uA with the pin at 0.37-0.50 V
 (whole, CI run of commit 33c76e6: 0.38-0.49 V over the three corners and the two crossings), and
@@ -146,24 +146,27 @@ trimmed in as an error, and the plan gives it 30 nA.
 | bias_startup: Time from the start of a 1 us supply ramp until Io's unit and the trim DAC's unit stay within 1 % of their operating point | at most 10 | us | 8.53 | 7.817 | 7.746 |  | schematic |
 | logic_bench: Failed checks of the SAR's self-checking bench around the model | at most 0 | failures | 0 |  |  |  | configured |
 | logic_reset: Outputs still unknown after reset, in Icarus | at most 0 | outputs | 0 |  |  |  | configured |
-| flow_setup_slack: Worst setup slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 4.129 |  |  |  | configured |
-| flow_hold_slack: Worst hold slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 0.0912 |  |  |  | configured |
+| flow_setup_slack: Worst setup slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 2.751 |  |  |  | configured |
+| flow_hold_slack: Worst hold slack of the routed SAR, slow and fast corners, 5% derate | at least 0 | ns | 0.0907 |  |  |  | configured |
 | flow_route_violations: Detailed-routing violations of the routed SAR | at most 0 | violations | 0 |  |  |  | configured |
+| dc_error_supply_range: Held midscale error after the power-up trim, supply moved to 1.62 V and to 1.98 V with the code held, larger magnitude | at most 200 | nA | 144.7 | 131.1 | 132.9 |  | schematic |
+| supply_move: Change of the held midscale output between 1.62 V and 1.98 V at the code found | at most 25 (stretch) | nA | 72.52 | 19.67 | 70.73 |  | schematic |
+| recal_cycles: Cycles from the recalibration request to cal_done, supply at the far end of its range | at most 40 |  | 40 | 40 | 40 |  | schematic |
+| dc_error_recal: Held midscale error after a recalibration at the far end of the supply range, magnitude | at most 200 | nA | 106 | 129.3 | 120.3 |  | schematic |
 | dc_error_trimmed_slow_hot: Residual DC output error after trim, input at midscale, magnitude: ss, 1.62 V, 85 C | at most 200 | nA |  |  |  | 77.32 to 77.32 (1 runs) | schematic |
 | dc_error_trimmed_fast_low_supply: Residual DC output error after trim, input at midscale, magnitude: ff, 1.62 V, 85 C | at most 200 | nA |  |  |  | 112.9 to 112.9 (1 runs) | schematic |
-| dc_error_supply_range: Held midscale error after the power-up trim, supply moved to 1.62 V and to 1.98 V with the code held, larger magnitude | at most 200 | nA | 144.7 | 131.1 | 133 |  | schematic |
-| supply_move: Change of the held midscale output between 1.62 V and 1.98 V at the code found | at most 25 (stretch) | nA | 72.52 | 19.67 | 75.5 |  | schematic |
 | gain_error_pct: Gain error of the held output, from the 25 and 75 uA samples after the trim, magnitude | at most 0.5 (stretch) | % | 0.3502 | 0.9361 | 0.183 |  | schematic |
 | cascode_stability: Phase margin of the NMOS cascode's regulation loop in phase 2, held samples of 25, 50 and 75 uA | at least 45 | deg | 75.96 | 79.12 | 78.09 |  | schematic |
 | trim_drift_supply: Change of the held output at a fixed trim code per 100 mV of supply after the trim | none (stretch) | nA/100mV | 29.33 | -67.44 | 16.22 |  | schematic |
 | trim_drift_temp: Change of the held output at a fixed trim code per 10 K after the trim | none (stretch) | nA/10K | -0.01 | -6.45 | 6.58 |  | schematic |
+| trim_drift_temp_range: Largest move of the held output at a fixed trim code from the corner's temperature to -40, 27 and 85 C | at most 75 (stretch) | nA | 5.94 | 52.89 | 36.37 |  | schematic |
 | recal_supply_step: Supply move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | mV | 255.7 | 111.2 | 462.3 |  | schematic |
 | recal_temp_step: Temperature move after the trim that uses the 75 nA left beside the half-LSB rounding; recalibrate beyond it | none (stretch) | K | 7.5e+04 | 116.3 | 114 |  | schematic |
 | step_residue: First held sample after a 50 uA input step against the steady sample at the new level, share of the step, worse direction | at most 0.1 | % | 0.02274 | 0.0314 | 0.04972 |  | schematic |
 | trim_lsb: Trim DAC LSB, as the model's fit reads it from the DAC's code steps | at most 260 | nA | 249.7 |  |  |  | schematic |
 | core_settling: settling of the held output to 0.1 % of a 50 uA step within one 20 ns phase, with the drawn and extracted s2i_core in the whole circuit | at most 0.1 | % | 0.01526 | 0.08462 | 0.01192 |  | layout |
 
-Typed out by doc/table.py from the values.csv of the CI run of commit 33c76e6 (build/signoff/s2i_sh/spec, and
+Typed out by doc/table.py from the values.csv of the CI run of commit 61536ea (build/signoff/s2i_sh/spec, and
 build/signoff/s2i_core/spec for core_settling). "schematic" is signoff's label for a row simulated
 with any block as a schematic: in every row here the core is its extraction and the other analog
 blocks are schematics; "configured" marks the logic and flow rows, whose figures the benches
@@ -216,20 +219,23 @@ layout got there is in doc/failures.md (Drawn core).
 ## Held error over the supply range
 
 The supply bench runs the power-up search at the corner's own supply, then moves both rails (this
-cell's and the next cell's) to 1.62 V and to 1.98 V with the code held, each in 0.5 us, and reads
-the held midscale error 2 us after each move (bench supply).
+cell's and the next cell's) to the supply end nearer the corner's supply and then to the far one
+(1.62 V then 1.98 V at tt and slow_cold, 1.98 V then 1.62 V at fast_hot) with the code held, each
+move in 0.5 us, and reads the held midscale error 2 us after each move; at the far end a request
+then recalibrates (bench supply, CI run of commit 61536ea).
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | at the trim's own supply | +89.1 nA | +111.3 nA | -60.4 nA |
-| at 1.62 V | +72.2 nA | +111.4 nA | -133.0 nA |
-| at 1.98 V | +144.7 nA | +131.1 nA | -57.5 nA |
-| row dc_error_supply_range (at most 200 nA) | 144.7 nA | 131.1 nA | 133.0 nA |
-| move from 1.62 to 1.98 V at the code found (goal 25 nA) | +72.5 nA | +19.7 nA | +75.5 nA |
+| at 1.62 V | +72.2 nA | +111.4 nA | -132.9 nA |
+| at 1.98 V | +144.7 nA | +131.1 nA | -62.2 nA |
+| row dc_error_supply_range (at most 200 nA) | 144.7 nA | 131.1 nA | 132.9 nA |
+| move from 1.62 to 1.98 V at the code found (goal 25 nA) | +72.5 nA | +19.7 nA | +70.7 nA |
 | of it: Io | +57.6 nA | +96.7 nA | +44.5 nA |
-| of it: the core (current through the NMOS cascode) | +8.9 nA | -72.6 nA | +20.0 nA |
-| of it: the DAC and the steering | +6.1 nA | -4.4 nA | +11.0 nA |
-| ibias's move with its 500 Mohm shunt to vdd | 0.73 nA | 0.72 nA | 0.74 nA |
+| of it: the core (current through the NMOS cascode) | +8.9 nA | -72.6 nA | +20.1 nA |
+| of it: the DAC and the steering | +6.1 nA | -4.4 nA | +6.2 nA |
+| ibias's move with its 500 Mohm shunt to vdd | 0.73 nA | 0.72 nA | 0.75 nA |
+| after a request at the far end (row dc_error_recal, at most 200 nA) | -106.0 nA | +129.3 nA | +120.3 nA |
 
 Before this revision the held output moved by +436 / +436 / +379 nA over the range at code 16,
 most of it Sf's charge on Mf's gate, which follows the driver's high level (doc/failures.md, Held
@@ -325,9 +331,9 @@ What is not met is on signoff/pending, which CI prints, each with its attempts a
 - held_noise (stretch, 60 nA) and model_sndr (stretch, 44 dB) are missed: 128-136 nA rms of held
   noise, an estimate from .noise, and the model's SNDR of 42.1-42.7 dB that follows from it. The
   faster fine loop that settles a step in one sample widened the noise bandwidth.
-- supply_move (stretch, 25 nA): the held output moves 20-76 nA between the supply's ends at a
+- supply_move (stretch, 25 nA): the held output moves 20-73 nA between the supply's ends at a
   fixed code, most of it Io's; the binding row over the supply range holds (131-145 nA).
 - gain_error_pct (stretch, 0.5 %): -0.94 % at slow_cold.
-- The recalibration rule for the worst part, a recalibration on request, and the drawing of
-  s2i_out, s2i_dac, s2i_bias and s2i_cmp are the work that follows (design review R20, R23,
-  R24, R27).
+- ci_time: a CI run takes 36-42 minutes on eight cores against the aim of 30 (README, Run times).
+- s2i_out, s2i_dac, s2i_bias and s2i_cmp are schematics with estimated wire loads; drawing them is
+  the work that follows (design review R23, R27).

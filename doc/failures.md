@@ -571,3 +571,14 @@ comparator attempts under Comparator threshold). With the NMOS cascode regulated
 carries the load's voltage into x, and the difference there reads +1.8 nA, and -0.6 to +3.0 nA over
 10 mismatch samples (`signoff sim signoff/s2i_sh.toml cmp_threshold --corner slow_cold --at
 temp=85 --samples 10` on commit 33c76e6), within the plan's 20 and 40 nA.
+
+## Drift bench over the temperature range
+
+- **Every temperature read as the corner's.** The first version of the range loop set the
+  temperature (`option temp`) and then called `reset` before each transient: the held output at
+  -40 and 85 C equalled that at 27 C to 0.01 nA at tt (`signoff sim ... drift --corner tt`,
+  a working copy before commit f5f5e3f). `reset` restores the deck's .temp, as a one-transistor deck showed
+  (the drain current at 85 C fell back to its 27 C value after `reset`). Fix: `reset` first, then
+  the temperature, as the deck's 10 K step already did; at tt the moves then read -2.65 nA at
+  -40 C and +5.94 nA at 85 C (the same bench, fixed deck).
+
