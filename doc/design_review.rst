@@ -168,7 +168,7 @@ Runs named here:
      - major
      - budget in wall minutes from one-thread times measured where CI runs
      - README: each bench's one-thread time, their sum over a CI run, and CI's wall time
-     - open: 35 min 53 s on eight cores (CI 61536ea; 42 min 9 s for CI 46b5e02), over the aim
+     - open: 35 min 53 s and 50 min 37 s on eight cores (CI 61536ea and 2aaf93b), over the aim
        of 30, with about 226 one-thread minutes of benches (README, Run times; signoff/pending,
        ci_time). Before the supply,
        step and cascode benches: 16 min 14 s, 13.4 minutes of it in the benches, one whole run

@@ -133,11 +133,11 @@ four at once on the eight cores, wall time with netlisting (doc/benches.md, Run 
 | logic, logic_reset, DRC, LVS, extraction | 34 s, under 1 s, 10 s | 1 each, + the logic and layout faults | 1 min |
 | all | | 90 | about 226 min of thread time |
 
-The CI run of commit 61536ea took 35 min 53 s on eight cores, that of 46b5e02 42 min 9 s: over the
-aim of 30 minutes (signoff/pending, ci_time). Eight copies of whole's tt deck run at once took
-155-193 s each, two at once 128-131 s. The request and the temperature range added 1.9 us to each
-supply run and two 320 ns transients to each drift run (inside the CI run of 61536ea supply took
-738-794 s, drift 102-120 s).
+The CI run of commit 61536ea took 35 min 53 s on eight cores and that of 2aaf93b, with the same
+benches and figures, 50 min 37 s: over the aim of 30 minutes (signoff/pending, ci_time). Eight
+copies of whole's tt deck at once took 155-193 s each, two at once 128-131 s. The request and the
+temperature range added 1.9 us to each supply run and two 320 ns transients to each drift run
+(supply 738-794 s, drift 102-120 s inside the CI run of 61536ea).
 
 ## Documents
 

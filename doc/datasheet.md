@@ -334,6 +334,6 @@ What is not met is on signoff/pending, which CI prints, each with its attempts a
 - supply_move (stretch, 25 nA): the held output moves 20-73 nA between the supply's ends at a
   fixed code, most of it Io's; the binding row over the supply range holds (131-145 nA).
 - gain_error_pct (stretch, 0.5 %): -0.94 % at slow_cold.
-- ci_time: a CI run takes 36-42 minutes on eight cores against the aim of 30 (README, Run times).
+- ci_time: a CI run takes 36-51 minutes on eight cores against the aim of 30 (README, Run times).
 - s2i_out, s2i_dac, s2i_bias and s2i_cmp are schematics with estimated wire loads; drawing them is
   the work that follows (design review R23, R27).
