@@ -62,7 +62,8 @@ rtemp tnode 0 1meg
 .control
 * one ngspice run is one thread (ngspice with OpenMP defaults to two)
 set num_threads=1
-* vectors live in the plot of their analysis, so what crosses analyses is kept in variables
+* vectors live in the plot of their analysis, so what crosses analyses is kept in variables; each
+* reading starts at a sentinel in its own plot, and a measure that fails ends the deck with no figure
 save i(vmout) v(tnode)
 op
 let v0 = @vsup[dc]
@@ -84,18 +85,33 @@ set t1 = $&t1
 set t0 = $&t0
 set dt = $&dt
 tran 0.2n 320n 0 0.5n
+let i0 = 1e30
 meas tran i0 avg i(vmout) from=314.5n to=318.5n
+if i0 > 1e29
+  echo "drift: a measure failed, no figure"
+  quit 1
+end
 set i0 = $&i0
 alterparam vdd = $v1
 reset
 tran 0.2n 320n 0 0.5n
+let iv = 1e30
 meas tran iv avg i(vmout) from=314.5n to=318.5n
+if iv > 1e29
+  echo "drift: a measure failed, no figure"
+  quit 1
+end
 set iv = $&iv
 alterparam vdd = $v0
 reset
 option temp = $t1
 tran 0.2n 320n 0 0.5n
+let it = 1e30
 meas tran it avg i(vmout) from=314.5n to=318.5n
+if it > 1e29
+  echo "drift: a measure failed, no figure"
+  quit 1
+end
 let e0 = ($i0 - 50e-6)*1e9
 let s_v = ($iv - $i0)/$dv*0.1*1e9
 let s_t = (it - $i0)/$dt*10*1e9
@@ -122,7 +138,12 @@ foreach tk -40 27 85
     reset
     option temp = $tk
     tran 0.2n 320n 0 0.5n
+    let ik = 1e30
     meas tran ik avg i(vmout) from=314.5n to=318.5n
+    if ik > 1e29
+      echo "drift: a measure failed, no figure"
+      quit 1
+    end
     let d = (ik - $i0)*1e9
     echo "temp_$names[$k]_na = $&d"
     if abs(d) > $mv

@@ -57,7 +57,7 @@ xbl1b ql1b vss vss vddl vddl lp1b sky130_fd_sc_hd__clkbuf_1
 vrst rst_s 0 pwl(0 0 282n 0 283n {vdd})
 rrst rst_s rst_n 100
 * the request: from the user's logic in the clock domain, 9 ns before cycle 190's p1b edge
-vreq req 0 pwl(0 0 7601n 0 7601.1n 1.8)
+vreq req 0 pwl(0 0 7601n 0 7601.1n {vdd})
 
 * NORTON SOURCES AT THE PINS
 iin 0 nin 50u

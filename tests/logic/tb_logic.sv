@@ -541,6 +541,22 @@ module tb_logic;
     check_hold(code, hold_edges);
   endtask
 
+  // raises req now, with untrimmed error e0 from then on; returns the time it rose
+  task automatic raise_req(input real e0, output realtime t_req);
+    model.e0 = e0;
+    req = 1'b1;
+    t_req = $realtime;
+  endtask
+
+  // the reference must have seen n requests in this case
+  task automatic expect_starts(input int n);
+    string s;
+    if (r_starts != n) begin
+      $sformat(s, "the reference saw %0d requests, %0d expected", r_starts, n);
+      miss(s);
+    end
+  endtask
+
   // follows a request that rose at t_req (ns) and that the next p1b edge sees: that edge must
   // raise cal_en and clear cal_done, cal_done must rise 39 edges after it (SEARCH_EDGES - 1)
   // and within 40 periods of t_req, on the reference's code and, noiseless, on the nearest code
@@ -607,9 +623,7 @@ module tb_logic;
     @(posedge clk);                                      // 10 ns into a cycle
     #(at_ns > 10.0 ? at_ns - 10.0 : at_ns + 30.0);
     if (cal_en !== 1'b0 || cal_done !== 1'b1) miss("before the request: not done");
-    model.e0 = e0_after;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_after, t_req);
     follow_request("request", t_req, 3, code, edges);
     t_done = $realtime - 1.0;
     check_hold(code, 20);
@@ -636,9 +650,7 @@ module tb_logic;
     reset_and_release();
     repeat (6) @(posedge clk);
     @(negedge mclk);                                     // 35 ns into the cycle
-    model.e0 = e0_b;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_b, t_req);
     // the first request: followed for 35 edges (req high over 3), then the second
     for (int k = 1; k <= 35; k++) begin
       if (k == 4) begin
@@ -655,15 +667,10 @@ module tb_logic;
     end
     first_edges = r_edge;
     @(negedge mclk);
-    model.e0 = e0_c;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_c, t_req);
     follow_request("request in the tracking trials", t_req, 3, code, edges);
     check_hold(code, 10);
-    if (r_starts != 2) begin
-      $sformat(s, "the reference saw %0d requests, 2 expected", r_starts);
-      miss(s);
-    end
+    expect_starts(2);
     ref_on = 1'b0;
     $sformat(s, "request 6 edges into the power-up search (e0 %.1f to %.1f nA), the reference restarted it and reached its edge %0d, then a request in its tracking trials (e0 %.1f nA): cal_done %0d edges after that request's edge, code %0d",
              e0_a * 1e9, e0_b * 1e9, first_edges, e0_c * 1e9, edges, code);
@@ -705,10 +712,7 @@ module tb_logic;
     @(negedge mclk);
     req = 1'b0;
     check_hold(code, 5);
-    if (r_starts != 0) begin
-      $sformat(s, "the reference saw %0d requests, none expected", r_starts);
-      miss(s);
-    end
+    expect_starts(0);
     ref_on = 1'b0;
     $sformat(s, "req pulsed over one edge in reset, then high in reset and held 100 edges past release: one power-up search, cal_done %0d edges after release, code %0d at e0 %.1f nA, held 65 edges",
              edges, code, e0 * 1e9);
@@ -727,9 +731,7 @@ module tb_logic;
     ref_on = 1'b1;
     powered_up(e0_before, 3, code_before);
     @(negedge mclk);
-    model.e0 = e0_held;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_held, t_req);
     follow_request("request held high", t_req, 0, code_held, edges_held);
     model.e0 = e0_before;                                // a search that started again would move
     check_hold(code_held, 150);
@@ -737,15 +739,10 @@ module tb_logic;
     req = 1'b0;
     check_hold(code_held, 5);
     @(negedge mclk);
-    model.e0 = e0_again;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_again, t_req);
     follow_request("request after req fell", t_req, 3, code_again, edges_again);
     check_hold(code_again, 5);
-    if (r_starts != 2) begin
-      $sformat(s, "the reference saw %0d requests, 2 expected", r_starts);
-      miss(s);
-    end
+    expect_starts(2);
     ref_on = 1'b0;
     $sformat(s, "req high 190 edges from 15 ns before an edge: one search (cal_done %0d edges after the request's edge, code %0d to %0d), the code held 150 edges with req high though the untrimmed error moved back; req low over 5 edges, then a new request: code %0d after %0d edges",
              edges_held, code_before, code_held, code_again, edges_again);
@@ -766,9 +763,7 @@ module tb_logic;
     reset_and_release();
     repeat (SEARCH_EDGES - 1) @(posedge clk);
     #(PERIOD - 1.0);
-    model.e0 = e0_b;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_b, t_req);
     follow_request("request 1 ns before the edge that would raise cal_done", t_req, 3,
                    code_before, edges_before);
     check_hold(code_before, 5);
@@ -777,9 +772,7 @@ module tb_logic;
     repeat (SEARCH_EDGES) @(posedge clk);
     #1;
     if (cal_done !== 1'b1) miss("power-up search not done at its 40th edge");
-    model.e0 = e0_b;
-    req = 1'b1;
-    t_req = $realtime;
+    raise_req(e0_b, t_req);
     follow_request("request 1 ns after the edge that raised cal_done", t_req, 3, code_after,
                    edges_after);
     check_hold(code_after, 5);
@@ -831,10 +824,7 @@ module tb_logic;
       miss(s);
     end
     check_hold(code, 20);
-    if (r_starts != 1) begin
-      $sformat(s, "the reference saw %0d requests, 1 expected", r_starts);
-      miss(s);
-    end
+    expect_starts(1);
     ref_on = 1'b0;
     $sformat(s, "a 5 ns pulse between edges: code %0d held 10 edges; a 40 ns pulse over one edge: one search, cal_done %0d edges after that edge, code %0d (e0 %.1f to %.1f nA), held 20 edges",
              code_before, edges, code, e0_before * 1e9, e0_after * 1e9);
